@@ -1,0 +1,73 @@
+* decide: cold samples 10 mV beyond each threshold (rows decide, decide_time). The trips are
+* first found in hold mode as the trip bench finds them; then four samples, each from every
+* node discharged (a fresh operating point with the monitor off), settle = 64, the strobe
+* 20 ns after a clock edge (the worst phase), the flag preset by .ic to the state that selects
+* the threshold's tap:
+*   fall_below: flag 0, cell 10 mV below the falling trip: must set
+*   fall_above: flag 0, cell 10 mV above it: must stay 0
+*   rise_above: flag 1, cell 10 mV above the rising trip: must clear
+*   rise_below: flag 1, cell 10 mV below it: must stay 1
+* Prints errors (judged 70 us after the strobe), flag_us (strobe to the flag's capture, worst
+* of the four), and the hold-mode trips hold_fall_v and hold_rise_v.
+.include $ROOT/circuits/kosdip_afe.spice
+.include $ROOT/benches/include/sequencer.spice
+.include $ROOT/benches/include/hold_search.spice
+.control
+* fine trips from the hold search's last run
+meas tran t_rf when v(flag)=0.6 fall=1
+meas tran t_ff when v(flag)=0.6 rise=1 td=278u
+meas tran v_rf find v(cell) at=$&t_rf
+meas tran v_ff find v(cell) at=$&t_ff
+alterparam hold_on = 0
+alterparam stb_on = 1
+alterparam rst_afe = 0
+* fall_below
+let lvk = v_ff - 0.01
+alterparam f0 = 0
+alterparam v1 = $&lvk
+alterparam v2 = $&lvk
+alterparam v3 = $&lvk
+alterparam vt = $&lvk
+alterparam v6 = $&lvk
+alterparam v7 = $&lvk
+reset
+tran 20n 85u uic
+wrdata decide_fall_below.dat v(vdd) v(flag) v(cap) v(strobe)
+* fall_above
+let lvk = v_ff + 0.01
+alterparam f0 = 0
+alterparam v1 = $&lvk
+alterparam v2 = $&lvk
+alterparam v3 = $&lvk
+alterparam vt = $&lvk
+alterparam v6 = $&lvk
+alterparam v7 = $&lvk
+reset
+tran 20n 85u uic
+wrdata decide_fall_above.dat v(vdd) v(flag) v(cap) v(strobe)
+* rise_above
+let lvk = v_rf + 0.01
+alterparam f0 = 1
+alterparam v1 = $&lvk
+alterparam v2 = $&lvk
+alterparam v3 = $&lvk
+alterparam vt = $&lvk
+alterparam v6 = $&lvk
+alterparam v7 = $&lvk
+reset
+tran 20n 85u uic
+wrdata decide_rise_above.dat v(vdd) v(flag) v(cap) v(strobe)
+* rise_below
+let lvk = v_rf - 0.01
+alterparam f0 = 1
+alterparam v1 = $&lvk
+alterparam v2 = $&lvk
+alterparam v3 = $&lvk
+alterparam vt = $&lvk
+alterparam v6 = $&lvk
+alterparam v7 = $&lvk
+reset
+tran 20n 85u uic
+wrdata decide_rise_below.dat v(vdd) v(flag) v(cap) v(strobe)
+.endc
+.end

@@ -1,0 +1,18 @@
+# ibias: pbias kicked below vss at power-down
+
+2026-12-21, schematic, tt and slow_cold.
+
+- Seen: after on falls, pbias, x and c sat at -0.21 V (tt) and -0.27 V (slow_cold) 0.93 ms
+  later, recovering only through junction leakage (scratch run ibias/ib_CORNER.sp).
+- Cause: the nine unit gates on pbias (about 1 pF to channel and n-well) follow vbat_sw down
+  when vswitch's pull-down empties the rail; below about 0.8 V the PMOS are off and the
+  gate-to-well capacitance drags pbias under vss until the NMOS drain junctions clamp it.
+- Change: clamp XPC (PMOS, pbias to vbat_sw, gate on_h) that is on while on_h = 0 and the rail
+  falls, so pbias follows the rail to 0. A first size, w=1u l=2u, lost against M4 at
+  slow_cold (-0.24 V left); w=4u l=1u holds. vswitch's pull-down was lengthened to l=10u so
+  the rail falls over 0.4 to 0.8 us rather than 30 ns.
+- Run: ibias/ib_CORNER.sp (1 ms), ib2_CORNER.sp (restart 29 us after power-down).
+- Result: pbias, x, c within 45 mV of vss at every corner; start-up and settling unchanged. Still
+  open: the NMOS diode gates g, h and the start-up node k discharge in subthreshold and are
+  0.05 to 0.27 V 0.93 ms after on falls (0.27 V at slow_cold), not at 0; the next sample
+  starts and settles from them (7.7 us at slow_cold after a 29 us gap, 7.9 us after 2 us).
