@@ -1,12 +1,13 @@
 # kosdip: build the sequencer's co-simulation library, run a sample, run the tests and sign-off.
 #   make sample   one sample at the typical corner: the six-strobe ramp bench, transistors
 #   make test     the project's own tests, then `signoff run` on each configuration in signoff/
+#   make hold     the hold-mode trip and decide benches at tt (outside CI: too long for it)
 SHELL := /bin/bash
 COSIM := build/cosim/kosdip_seq_cosim.so
 RTL   := rtl/kosdip_seq.sv rtl/kosdip_seq_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint sample test unit signoff pending
+.PHONY: all cosim lint sample test unit signoff pending hold
 all: cosim
 
 cosim: $(COSIM)
@@ -26,6 +27,10 @@ $(COSIM): $(RTL)
 
 sample: $(COSIM)
 	signoff sim signoff/kosdip.toml ramp --corner tt
+
+# The hold-mode benches (trip, decide), too long for CI for now: one nominal run each at tt.
+hold: $(COSIM)
+	signoff sim sweeps/kosdip-hold.toml trip decide --corner tt --samples 0
 
 unit:
 	python3 -m pytest -q tests
