@@ -18,54 +18,59 @@ meas tran t_rf when v(flag)=0.6 fall=1
 meas tran t_ff when v(flag)=0.6 rise=1 td=278u
 meas tran v_rf find v(cell) at=$&t_rf
 meas tran v_ff find v(cell) at=$&t_ff
+* the four cells, kept as control variables: vectors of this plot are gone after a reset
+let lv = v_ff - 0.01
+set lv_fall_below = $&lv
+let lv = v_ff + 0.01
+set lv_fall_above = $&lv
+let lv = v_rf + 0.01
+set lv_rise_above = $&lv
+let lv = v_rf - 0.01
+set lv_rise_below = $&lv
 alterparam hold_on = 0
 alterparam stb_on = 1
 alterparam rst_afe = 0
 * fall_below
-let lvk = v_ff - 0.01
 alterparam f0 = 0
-alterparam v1 = $&lvk
-alterparam v2 = $&lvk
-alterparam v3 = $&lvk
-alterparam vt = $&lvk
-alterparam v6 = $&lvk
-alterparam v7 = $&lvk
+alterparam v1 = $lv_fall_below
+alterparam v2 = $lv_fall_below
+alterparam v3 = $lv_fall_below
+alterparam vt = $lv_fall_below
+alterparam v6 = $lv_fall_below
+alterparam v7 = $lv_fall_below
 reset
 tran 20n 85u uic
 wrdata decide_fall_below.dat v(vdd) v(flag) v(cap) v(strobe)
 * fall_above
-let lvk = v_ff + 0.01
 alterparam f0 = 0
-alterparam v1 = $&lvk
-alterparam v2 = $&lvk
-alterparam v3 = $&lvk
-alterparam vt = $&lvk
-alterparam v6 = $&lvk
-alterparam v7 = $&lvk
+alterparam v1 = $lv_fall_above
+alterparam v2 = $lv_fall_above
+alterparam v3 = $lv_fall_above
+alterparam vt = $lv_fall_above
+alterparam v6 = $lv_fall_above
+alterparam v7 = $lv_fall_above
 reset
 tran 20n 85u uic
 wrdata decide_fall_above.dat v(vdd) v(flag) v(cap) v(strobe)
 * rise_above
-let lvk = v_rf + 0.01
 alterparam f0 = 1
-alterparam v1 = $&lvk
-alterparam v2 = $&lvk
-alterparam v3 = $&lvk
-alterparam vt = $&lvk
-alterparam v6 = $&lvk
-alterparam v7 = $&lvk
+alterparam v1 = $lv_rise_above
+alterparam v2 = $lv_rise_above
+alterparam v3 = $lv_rise_above
+alterparam vt = $lv_rise_above
+alterparam v6 = $lv_rise_above
+alterparam v7 = $lv_rise_above
 reset
 tran 20n 85u uic
 wrdata decide_rise_above.dat v(vdd) v(flag) v(cap) v(strobe)
 * rise_below
-let lvk = v_rf - 0.01
 alterparam f0 = 1
-alterparam v1 = $&lvk
-alterparam v2 = $&lvk
-alterparam v3 = $&lvk
-alterparam vt = $&lvk
-alterparam v6 = $&lvk
-alterparam v7 = $&lvk
+alterparam v1 = $lv_rise_below
+alterparam v2 = $lv_rise_below
+alterparam v3 = $lv_rise_below
+alterparam vt = $lv_rise_below
+alterparam v6 = $lv_rise_below
+alterparam v7 = $lv_rise_below
 reset
 tran 20n 85u uic
 wrdata decide_rise_below.dat v(vdd) v(flag) v(cap) v(strobe)

@@ -15,7 +15,8 @@
 *   R4/R1. R2/R1 = 76/14 was set with TC1 acting on the Q current (runs at 0, 27 and 70 C).
 *   Netlist elements: each series run of units is one element of 7 to 13 units, as long as its units
 *   plus 0.118 um for each joint it swallows (a joint's two contact ends), so resistance and TC are the
-*   units'; the figures below the phase margin line were measured with one element a unit.
+*   units'. The figures below were measured in scratch runs with one element a unit, except the
+*   phase margin, which is the stab bench's on this netlist (CI, schematic).
 * Start-up (design review DR-4): while sx is low it injects into both diode stacks and pulls the
 *   mirror gate down through 2 Mohm until a copy of the core current (XMS1, XMS2 into XRL) flips
 *   the sx/sy latch. The latch turns its own sense load off, so the start-up draws nothing after
@@ -30,8 +31,9 @@
 *     23.6 us (fast_hot) after on; within 1 mV by 21.5, 33.7, 22.0 us (tr_Z_*). With the
 *     project's vswitch and ibias in the same cold run (sys_*): 22.2, 34.5, 36.9 us. Five
 *     mismatch seeds at slow_cold and fast_hot: all start, 0.3 mV by 37.8 us at worst.
-*   Phase margin (loop broken at the amplifier output, st_Z_*): 63 deg at 51 kHz (tt),
-*     55 deg at 64 kHz (slow_cold), 71 deg at 36 kHz (fast_hot); gain margin >= 10 dB.
+*   Phase margin (stab bench, loop broken at ng_amp/ng, with the project's vswitch, ibias and the
+*     comparator as load): 63.5 deg at 50 kHz (tt), 59.7 deg at 53 kHz (slow_cold), 69.5 deg at
+*     42 kHz (fast_hot); gain margin 11 to 17 dB.
 *   Current at 2.2 V tt 1.120 uA (amplifier 0.4 uA; start-up 0 after release); 0.94 uA
 *     slow_cold; 1.46 uA fast_hot. Charge from on to 68 us at tt: 105 pC (start-up about 28).
 *   Largest VCE (= VBE) 0.67 V at slow_cold, 0.72 V at ss 0 C 2.8 V; kit BVCEO 1.4 V.

@@ -58,30 +58,33 @@ on, sel, latch, cap, busy) runs in the benches through ngspice's d_cosim, compil
 
 ## Results (first cut)
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim` runs of the
-benches named, at the typical corner (tt, 27 C, vdd 1.2 V, cell 2.2 V unless the bench sets it),
-nominal devices unless "seeds" is said. The rows at the slow and fast corners and with mismatch
-are judged by `signoff run` in CI; its table is in `build/signoff/kosdip/spec/table.md` after a
-run, and what is not met is in `signoff/pending`.
+Every figure below is from the schematic (nothing is drawn yet). The table is CI's `signoff run`
+of `signoff/kosdip.toml` on a clean clone (ngspice as CI runs it), at the corners tt (27 C,
+vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd 1.08 V, cell 1.45 V) and fast_hot (ff, 70 C,
+vdd 1.32 V, cell 2.8 V), with fixed-seed mismatch where the row asks for samples; the worst
+value and where it fell. A bench that sets the cell itself (ramp) says so.
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| function: toggle errors on the six-strobe ramp | 0 | 0 | ramp |
-| cap's fall before latch_h's fall (design review DR-1) | 513 ns | > 0 | ramp |
-| falling trip at the cell, hold mode | 1.593 V | 1.5 to 1.7 V | trip |
-| rising trip at the cell | 1.687 V | | trip |
-| hysteresis | 94 mV | 40 to 120 mV | trip |
-| first hold decision after hold rises (DR-2) | 67.5 us | >= 64 us | trip |
-| current reference within 2% of final, from the strobe | 7.0 us | 60 us | startup |
-| bandgap within 1 mV of final, from the strobe | 19.5 us | 60 us | startup |
-| reference current (one unit) | 196 nA | | startup |
-| vref | 0.4997 V | | startup |
-| largest npn13G2 collector-emitter voltage | 0.66 V | 1.5 V | startup |
-| bandgap loop phase margin | 69 deg | 45 deg | stab |
-| charge from the cell per sample, 3 seeds | 0.223 to 0.231 nC | 0.5 nC | charge |
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| function_tt, function: toggle errors, six strobes on a ramp 1.45 -> 2.80 -> 1.45 V | 0 | 0 | every corner | ramp |
+| dr1_cap_inside_latch: cap's fall before latch_h's fall (design review DR-1) | > 0 ns | 513.9 ns | tt | ramp |
+| charge per sample, 3 seeds | 0.5 nC | 0.239 nC | tt | charge |
+| sleep: cell current between samples, 3 seeds | 1 nA (stretch 0.1 nA) | 0.0863 nA | fast_hot | sleep |
+| startup_iref: current reference within 2% of final, from the strobe | 60 us | 14.0 us | slow_cold, seed 2 | startup |
+| startup_vref: bandgap within 1 mV of final, from the strobe | 60 us | 41.2 us | fast_hot, seed 2 | startup |
+| npn_vce: largest npn13G2 collector-emitter voltage over a sample | 1.5 V | 0.666 V | slow_cold | startup |
+| stability: bandgap loop phase margin | 45 deg | 59.7 deg | slow_cold (tt 63.5, fast_hot 69.5) | stab |
+| startup_vref_still, startup_iref_still: drift over the last 50 us of a 256-cycle sample (second plan review, case 1) | 0.1 mV, 0.2% | 0 (below the table's 0.1 uV step) | every corner and seed | startup |
 
-Sleep current is a row at the fast corner (2.8 V, 70 C) only; at tt the sleep bench reads
-1.6 to 1.7 pA (3 seeds).
+The hold-mode benches, trip (falling and rising trips, hysteresis, DR-2's first decision) and
+decide (cold samples 10 mV beyond each threshold, strobe to flag), are too long for CI for now
+(35 to 50 minutes a run on CI's ngspice, 30 runs): they are in `sweeps/kosdip-hold.toml`, run by
+`make hold`, and their rows stand in `signoff/pending`.
+At tt, nominal (`make hold`, the session's ngspice, schematic): falling trip 1.5993 V, rising
+trip 1.6812 V, hysteresis 81.8 mV, first hold decision 67.5 us after hold rises (DR-2).
+
+The error model, the sequencer's own bench, reset test and flow, the drawn core and the planted
+faults are not built yet; `signoff/pending` lists them.
 
 ## Use
 
@@ -95,9 +98,11 @@ One sample at the typical corner (the six-strobe ramp, whole circuit on transist
     make sample
 
 The tests (the project's own tests, then `signoff run` on each configuration in `signoff/`,
-then the pending list); this is what CI runs, through `.ci/run`:
+then the pending list); this is what CI runs, through `.ci/run` (about 13 minutes on 8 cores):
 
     make test
+
+The hold-mode trip and decide benches at tt, outside CI: `make hold`.
 
 While designing, one bench at one corner: `signoff sim signoff/kosdip.toml BENCH --corner tt`.
 
@@ -109,5 +114,6 @@ While designing, one bench at one corner: `signoff sim signoff/kosdip.toml BENCH
   sequencer instance, the hold-mode trip search, the one-sample set-up); `benches/measure.py`
   and `benches/post.py` turn each run's table into figures.
 - `signoff/`: the locked limits (a copy, never edited), the configuration and `pending`.
+- `sweeps/`: configurations that CI does not run (the hold-mode benches, for now).
 - `tests/`: tests of the benches' own measurements.
 - `docs/`: the design-review table and `docs/notes/`, one note a design failure.
