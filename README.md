@@ -81,7 +81,9 @@ decide (cold samples 10 mV beyond each threshold, strobe to flag), are too long 
 (35 to 50 minutes a run on CI's ngspice, 30 runs): they are in `sweeps/kosdip-hold.toml`, run by
 `make hold`, and their rows stand in `signoff/pending`.
 At tt, nominal (`make hold`, the session's ngspice, schematic): falling trip 1.5993 V, rising
-trip 1.6812 V, hysteresis 81.8 mV, first hold decision 67.5 us after hold rises (DR-2).
+trip 1.6812 V, hysteresis 81.8 mV, first hold decision 67.5 us after hold rises (DR-2); decide:
+0 wrong flags in the four cold samples 10 mV beyond each threshold, strobe to flag 67.98 us at
+the worst strobe phase (limit 70 us).
 
 The error model, the sequencer's own bench, reset test and flow, the drawn core and the planted
 faults are not built yet; `signoff/pending` lists them.

@@ -18,6 +18,6 @@ bench at the corner given, or CI's `signoff run` (the table in `build/signoff/ko
 | DR-8 model inputs taken at the corner's supply | the model (stage 3) is to simulate its blocks at vbat = the predicted trip | model_trip | open: the model is not built |
 | DR-9 CI time | coarse then fine hold-mode ramps (10 mV, then 0.5 mV a decision within 20 mV); series rhigh units merged into elements for simulation | .ci/run prints its wall time | open: CI runs in 13 minutes only because the hold-mode trip and decide benches (35 to 50 minutes a run on CI's ngspice) are outside it, in sweeps/kosdip-hold.toml |
 | DR-10 sequencer edge cases | pulse catcher cleared by busy; strobes during busy ignored; rst_n asserted asynchronously, released through two flops | logic bench (not built); ramp bench shows the short strobe (200 ns) caught | open: the logic bench and the reset test are not built |
-| DR-11 decision margin of 3 mV at the tap | vref within 0.3 mV at the decision (bandgap settles by 20 to 40 us); comparator kickback about 1 mV common mode, under 0.01 mV differential | decide bench at every corner with 3 seeds: errors and the hold-mode trips beside the cold samples | open: the decide bench is outside CI for now (DR-9); the hold-mode trips at tt (1.5993 and 1.6812 V, 81.8 mV apart, `make hold`) match the taps' 80 mV, so kickback adds no hysteresis the bench sees (docs/notes/trip-hold-hysteresis.md) |
+| DR-11 decision margin of 3 mV at the tap | vref within 0.3 mV at the decision (bandgap settles by 20 to 40 us); comparator kickback about 1 mV common mode, under 0.01 mV differential | decide bench at every corner with 3 seeds: errors and the hold-mode trips beside the cold samples | shown at tt, nominal, by `make hold`: 0 wrong flags, strobe to flag 67.98 us; corners and seeds open while the decide bench is outside CI (DR-9); the hold-mode trips at tt (1.5993 and 1.6812 V, 81.8 mV apart, `make hold`) match the taps' 80 mV, so kickback adds no hysteresis the bench sees (docs/notes/trip-hold-hysteresis.md) |
 | C1 start-up bench could take a drifting reference as final | startup bench runs with settle = 0 (256 cycles) and takes final values just before latch rises; prints the drift over the last 50 us | project rows startup_vref_still (<= 0.1 mV) and startup_iref_still (<= 0.2%) at every corner with 3 seeds | fixed: CI, every corner with 3 seeds: drift 0 (below the table's 0.1 uV step) |
 | C2 model's block simulations do not share the whole circuit's mismatch | the model (stage 3) is to take every input from the complete kosdip_afe netlist, same instances, order and seed, probing or driving blocks in place | model_trip | open: the model is not built; the rule is in the pending list's model row |
