@@ -1,5 +1,7 @@
 * decide: cold samples 10 mV beyond each threshold (rows decide, decide_time). The trips are
-* first found in hold mode as the trip bench finds them; then four samples, each from every
+* first found in hold mode with the trip bench's search; the cold samples are placed from the
+* cell when the flag moved in its fine pass (within about 0.5 mV of the trip bench's figure,
+* which post.py prints as hold_fall_v and hold_rise_v); then four samples, each from every
 * node discharged (a fresh operating point with the monitor off), settle = 64, the strobe
 * 20 ns after a clock edge (the worst phase), the flag preset by .ic to the state that selects
 * the threshold's tap:

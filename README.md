@@ -78,7 +78,8 @@ value and where it fell. A bench that sets the cell itself (ramp) says so.
 
 The hold-mode benches, trip (falling and rising trips, hysteresis, DR-2's first decision) and
 decide (cold samples 10 mV beyond each threshold, strobe to flag), are too long for CI for now
-(35 to 50 minutes a run on CI's ngspice, 30 runs): they are in `sweeps/kosdip-hold.toml`, run by
+(by estimate 35 to 50 minutes a run on CI's ngspice, from a measured 13-minute coarse
+pass, and 30 runs): they are in `sweeps/kosdip-hold.toml`, run by
 `make hold`, and their rows stand in `signoff/pending`.
 At tt, nominal (`make hold`, the session's ngspice, schematic): falling trip 1.5993 V, rising
 trip 1.6812 V, hysteresis 81.8 mV, first hold decision 67.5 us after hold rises (DR-2); decide:

@@ -16,7 +16,7 @@ bench at the corner given, or CI's `signoff run` (the table in `build/signoff/ko
 | DR-6 level shifter at a high cell with a low logic supply | ls_up: stacked long pull-downs, weak long latch PMOS, buffered outputs, skew capacitors for a defined vbat-first state | ls_up alone (scratch): flips in 13 to 22 ns at 2.8 V with vdd 1.08 V (ss), 32 to 71 ns at 1.45 V, ss, 0 C; wakes with out_h = 0 when vbat comes 40 us before vdd; function rows at slow_cold (vdd 1.08 V, cell to 2.8 V) | shown at slow_cold by the ramp bench (`signoff sim`); crossings at sf and fs and the whole-circuit vbat-first case (stage 2) open |
 | DR-7 comparator offset unsupported | preamp gain 26 to 29 with positive-feedback loads, inputs 40 um^2 | clocked offset in scratch: sigma 1.25 mV over 10 seeds at tt (budget 1.7 mV); trip_fall with seeds in CI | the budget line met in scratch; the model's clocked offset figure (stage 3) open |
 | DR-8 model inputs taken at the corner's supply | the model (stage 3) is to simulate its blocks at vbat = the predicted trip | model_trip | open: the model is not built |
-| DR-9 CI time | coarse then fine hold-mode ramps (10 mV, then 0.5 mV a decision within 20 mV); series rhigh units merged into elements for simulation | .ci/run prints its wall time | open: CI runs in 13 minutes only because the hold-mode trip and decide benches (35 to 50 minutes a run on CI's ngspice) are outside it, in sweeps/kosdip-hold.toml |
+| DR-9 CI time | coarse then fine hold-mode ramps (10 mV, then 0.5 mV a decision from 40 mV back of the coarse trip); series rhigh units merged into elements for simulation | .ci/run prints its wall time | open: CI runs in 13 minutes only because the hold-mode trip and decide benches (35 to 50 minutes a run on CI's ngspice) are outside it, in sweeps/kosdip-hold.toml (the run times are estimated from a measured 13-minute coarse pass) |
 | DR-10 sequencer edge cases | pulse catcher cleared by busy; strobes during busy ignored; rst_n asserted asynchronously, released through two flops | logic bench (not built); ramp bench shows the short strobe (200 ns) caught | open: the logic bench and the reset test are not built |
 | DR-11 decision margin of 3 mV at the tap | vref within 0.3 mV at the decision (bandgap settles by 20 to 40 us); comparator kickback about 1 mV common mode, under 0.01 mV differential | decide bench at every corner with 3 seeds: errors and the hold-mode trips beside the cold samples | shown at tt, nominal, by `make hold`: 0 wrong flags, strobe to flag 67.98 us; corners and seeds open while the decide bench is outside CI (DR-9); the hold-mode trips at tt (1.5993 and 1.6812 V, 81.8 mV apart, `make hold`) match the taps' 80 mV, so kickback adds no hysteresis the bench sees (docs/notes/trip-hold-hysteresis.md) |
 | C1 start-up bench could take a drifting reference as final | startup bench runs with settle = 0 (256 cycles) and takes final values just before latch rises; prints the drift over the last 50 us | project rows startup_vref_still (<= 0.1 mV) and startup_iref_still (<= 0.2%) at every corner with 3 seeds | fixed: CI, every corner with 3 seeds: drift 0 (below the table's 0.1 uV step) |
