@@ -18,7 +18,7 @@ Vlo lo 0 0
 Xls_on  vdd vbat    0 vdd on_h    on_hb    ls_up
 Xvsw    vbat 0 on_h on_hb vbat_sw           vswitch
 Xls_lat vdd vbat_sw 0 lo  latch_h latch_hb ls_up
-Xib     vbat_sw 0 on_h pbias                ibias
+Xib     vbat_sw 0 on_h on_hb pbias          ibias
 Xbg     vbat_sw 0 on_h on_hb pbias vref ngo ng bandgap
 Vtap    tap_s 0 0.5
 Rtap    tap_s vtap 500k

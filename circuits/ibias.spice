@@ -1,5 +1,5 @@
 * after H. J. Oguey and D. Aebischer, CMOS Current Reference Without Resistance, JSSC 32(7)
-.subckt ibias vbat_sw vss on_h pbias
+.subckt ibias vbat_sw vss on_h on_hb pbias
 
 * pmos mirror, l 8u as the consumers' unit
 XP0 pbias pbias vbat_sw vbat_sw sg13_hv_pmos w=4u l=8u ; the unit source: consumers copy it one for one
@@ -40,7 +40,11 @@ XNK kb k vss vss sg13_hv_nmos w=1u l=1u
 XNI pbias kb vss vss sg13_hv_nmos w=1u l=2u ; l 2u limits the kick to about 12 uA at ff 2.8 V
 XCK vss k vss vss sg13_hv_nmos w=6u l=6u ; about 0.1 pF holds k low while the rail rises
 
-* off clamp
-* ties pbias to the falling rail, so the consumers' gates end at 0 and are not kicked below vss
+* off clamps
+* XPC ties pbias to the falling rail, so the consumers' gates end at 0 and are not kicked below
+* vss; the diode gates and k would otherwise fall only in subthreshold, 0.3 V after 1 ms
 XPC pbias on_h vbat_sw vbat_sw sg13_hv_pmos w=4u l=1u ; w/l 4 wins against M4 at 1.45 V ss 0 C
+XOFF_g g on_hb vss vss sg13_hv_nmos w=1u l=2u ; l 2u for low leakage when on
+XOFF_h h on_hb vss vss sg13_hv_nmos w=1u l=2u
+XOFF_k k on_hb vss vss sg13_hv_nmos w=1u l=2u
 .ends ibias

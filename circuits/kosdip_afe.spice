@@ -6,7 +6,7 @@ Xls_sel vdd vbat_sw vss sel   sel_h   sel_hb   ls_up
 Xls_lat vdd vbat_sw vss latch latch_h latch_hb ls_up
 
 * references, divider, comparator
-Xib     vbat_sw vss on_h pbias                  ibias
+Xib     vbat_sw vss on_h on_hb pbias            ibias
 Xbg     vbat_sw vss on_h on_hb pbias vref bg_ng bg_ng bandgap  ; loop closed here, so stab can open it
 Xdiv    vbat vss on_hb sel_h sel_hb vtap tap_a tap_b divider
 Xcmp    vbat_sw vss on_h pbias vtap vref latch_h outp outn comparator

@@ -12,7 +12,9 @@
   slow_cold (-0.24 V left); w=4u l=1u holds. vswitch's pull-down was lengthened to l=10u so
   the rail falls over 0.4 to 0.8 us rather than 30 ns.
 - Run: ibias/ib_CORNER.sp (1 ms), ib2_CORNER.sp (restart 29 us after power-down).
-- Result: pbias, x, c within 45 mV of vss at every corner; start-up and settling unchanged. Still
-  open: the NMOS diode gates g, h and the start-up node k discharge in subthreshold and are
-  0.05 to 0.27 V 0.93 ms after on falls (0.27 V at slow_cold), not at 0; the next sample
-  starts and settles from them (7.7 us at slow_cold after a 29 us gap, 7.9 us after 2 us).
+- Result: pbias, x, c within 45 mV of vss at every corner; start-up and settling unchanged.
+  The NMOS diode gates g, h and the start-up node k still fell only in subthreshold (0.05 to
+  0.27 V 0.93 ms after on fell). ibias now has an on_hb port and three off clamps (NMOS w 1u l 2u,
+  gate on_hb) on g, h and k, so every inner node is tied to vss while off. The ramp bench at tt
+  (six samples 100 us apart, `signoff sim signoff/kosdip.toml ramp --corner tt`, schematic) still
+  gives 0 toggle errors.
