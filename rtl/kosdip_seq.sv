@@ -1,21 +1,3 @@
-// kosdip_seq: sample sequencer of the kosdip battery discharge monitor (1.2 V, clk 1 MHz).
-//
-// A strobe (any length, any phase) wakes the monitor: `on` rises two clock edges later, the
-// front end settles for `settle` cycles (0 counts 256), the comparator is latched and the
-// decision is copied into the 1.2 V output latch, then everything powers down.
-// Cycle table for settle = 64, counted in clock edges from the strobe (architecture,
-// "A sample, cycle by cycle"; design review DR-1):
-//   0 to 2       strobe caught (pulse catcher) and synchronised; on rises, sel = flag
-//   2 to 66      settle count
-//   66.0         latch rises (posedge)
-//   66.5 to 67.0 cap, strictly inside latch (negedge to posedge)
-//   67.5         latch falls (negedge): comparator outputs reset to 0, which writes nothing
-//   68           on and busy fall
-// hold (synchronised like strobe; design review DR-2) keeps the monitor on: the settle count
-// runs first, then one decision every second cycle, each updating the flag; when hold falls
-// the pending latch/cap pair completes and the monitor powers down.
-// Strobes during busy are ignored (the catcher is held clear by busy). rst_n is asserted
-// asynchronously and released synchronously (design review DR-10).
 module kosdip_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,21 +11,22 @@ module kosdip_seq (
     output logic       cap,
     output logic       busy
 );
-  // Reset: asynchronous assertion, synchronous release.
+  // reset: asserted at once, released on the clock
   logic rst_meta, rst_s;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {rst_s, rst_meta} <= 2'b00;
     else        {rst_s, rst_meta} <= {rst_meta, 1'b1};
 
-  // Pulse catcher: a strobe shorter than a clock sets `caught`; busy holds it clear, so a
-  // strobe during a sample is ignored.
+  // pulse catcher
+  // a strobe shorter than a clock still sets caught; busy holds it clear, so a strobe during a
+  // sample is ignored
   logic caught;
   wire  catch_clr = busy | ~rst_s;
   always_ff @(posedge strobe or posedge catch_clr)
     if (catch_clr) caught <= 1'b0;
     else           caught <= 1'b1;
 
-  // Two-flop synchronisers for the caught strobe and for hold.
+  // synchronisers
   logic [1:0] strobe_sync, hold_sync;
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
@@ -56,8 +39,9 @@ module kosdip_seq (
   wire start   = strobe_sync[1] | hold_sync[1];
   wire holding = hold_sync[1];
 
-  // Settle counter and the two decision phases: dec_a is the cycle in which latch rises,
-  // dec_b the cycle after it, in which cap has ended and latch falls.
+  // settle count, then the decision cycles
+  // dec_a is the cycle in which latch rises, dec_b the next one, in which latch falls; settle 0
+  // counts 256, and in hold a decision follows every second cycle
   logic [8:0] count;
   logic       settling, dec_a, dec_b;
   always_ff @(posedge clk or negedge rst_s)
@@ -85,23 +69,25 @@ module kosdip_seq (
       dec_b <= 1'b1;
     end else if (dec_b) begin
       dec_b <= 1'b0;
-      if (holding) dec_a <= 1'b1;   // next hold decision, two cycles after the last
-      else         on    <= 1'b0;   // the pending pair has completed: power down
+      if (holding) dec_a <= 1'b1;
+      else         on    <= 1'b0;
     end
 
-  // Half-cycle phase: dec_a seen at the falling edge, high from 66.5 to 67.5.
+  // half-cycle phase
   logic dec_half;
   always_ff @(negedge clk or negedge rst_s)
     if (!rst_s) dec_half <= 1'b0;
     else        dec_half <= dec_a;
 
-  // sel follows the stored flag while on, registered so that it moves only at a rising edge,
-  // after latch has fallen (the hysteresis tap never changes under a deciding latch).
+  // hysteresis tap
+  // sel moves only at a rising edge, after latch has fallen, so the tap never changes under a
+  // deciding latch
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) sel <= 1'b0;
     else        sel <= on & flag;
 
-  assign latch = dec_a | dec_half;   // 66.0 to 67.5
-  assign cap   = dec_a & dec_half;   // 66.5 to 67.0, strictly inside latch
+  // cap lies strictly inside latch
+  assign latch = dec_a | dec_half;
+  assign cap   = dec_a & dec_half;
   assign busy  = on;
 endmodule

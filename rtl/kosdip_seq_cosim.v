@@ -1,7 +1,4 @@
-// kosdip_seq_cosim: the sequencer behind one input and one output vector, for ngspice's
-// d_cosim (Verilator through ngspice's vlnggen, which reorders separate ports).
-// In a deck, the first node in each bracket list is the vector's highest bit:
-//   a_seq [clk rst_n strobe hold s7 s6 s5 s4 s3 s2 s1 s0 flag] [on sel latch cap busy] seq
+// one input and one output vector, because vlnggen reorders separate ports
 module kosdip_seq_cosim (
     input  wire [12:0] i,   // {clk, rst_n, strobe, hold, settle[7:0], flag}
     output wire [4:0]  o    // {on, sel, latch, cap, busy}
