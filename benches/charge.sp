@@ -1,6 +1,4 @@
-* charge: charge drawn from the cell for one sample at {vbat} (the typical corner's 2.2 V),
-* settle = 64, from the strobe to 20 us after busy falls (row charge; design review DR-5).
-* Prints per_sample_nc and busy_us.
+* charge: cell charge from the strobe to 20 us after busy falls, settle 64
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/one_sample.spice

@@ -1,20 +1,10 @@
-* stab: the bandgap amplifier's loop gain, broken at the amplifier output (row stability).
-* The bandgap on, at {vbat}, fed as in kosdip_afe (the on shifter, vswitch, ibias's pbias) and
-* loaded as there (the comparator's inn on vref, in reset; its inp on a 0.5 V source behind the
-* divider tap's 0.5 Mohm), with its loop opened between its ports ng_amp (the amplifier's output)
-* and ng (the core mirror's gate), where kosdip_afe joins them. Tian's method: a voltage injection and then a
-* current injection at that point give the loop gain with both sides' loading in place.
-* The operating point is the settled one: a transient from power-up (every node at 0 V, supplies
-* rising over 1 us) runs 150 us, its final voltages on the core, the amplifier, the start-up
-* latch and ibias become nodesets, and the operating point must then give the transient's vref
-* within 1 mV before any figure is printed.
-* Prints pm_deg, gdc_db (loop gain at 10 Hz), fu_hz and g180_db (loop gain where the phase
-* has turned 180 degrees: minus the gain margin; absent if it never turns that far).
+* stab: bandgap loop gain, opened between the amplifier output and the mirror gate
+* Tian's double injection on the settled operating point, which a transient finds first
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vcell cell 0 dc {vbat} pwl(0 0 1u {vbat})
 Rcell cell vbat 100
 Vlo lo 0 0
-* the monitor on: on = 1 (vdd), sel = 0, latch = 0 (comparator in reset)
+* monitor on, comparator in reset
 Xls_on  vdd vbat    0 vdd on_h    on_hb    ls_up
 Xvsw    vbat 0 on_h on_hb vbat_sw           vswitch
 Xls_lat vdd vbat_sw 0 lo  latch_h latch_hb ls_up
@@ -26,7 +16,7 @@ Xcmp    vbat_sw 0 on_h pbias vtap vref latch_h outp outn comparator
 XWpb    pbias   0 cparasitic c=30f
 XWref   vref    0 cparasitic c=30f
 XWtap   vtap    0 cparasitic c=30f
-* the break: ng = ngo + Vinj (voltage injection), Iinj into ng (current injection)
+* loop break
 Vinj ng ngo dc 0 ac 1
 Iinj 0 ng dc 0 ac 0
 .option itl1=500

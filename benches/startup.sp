@@ -1,12 +1,5 @@
-* startup: both references from every node discharged (rows startup_iref, startup_vref,
-* npn_vce; design review DR-4; second plan review, case 1). One cold sample at {vbat} with
-* settle = 0 (256 cycles), so that the references run long enough for their final values,
-* taken just before latch rises, to be final; ibias starts cold in the same run.
-*   iref: the drain current of ibias's own unit diode (the device that every consumer copies)
-*   vref: the bandgap's output, loaded by the comparator
-*   npn VCE: every npn13G2 is diode-connected, so its VCE is its collector node's voltage
-* Prints iref_us and vref_us (from the strobe to within 2% and 1 mV of final), iref_na, vref_v,
-* npn_vce_v (largest over the whole sample) and the drifts over the last 50 us.
+* startup: both references from every node discharged, one 256-cycle sample
+* iref is the drain current of the unit diode that every consumer copies
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/one_sample.spice
