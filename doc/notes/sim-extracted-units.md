@@ -4,7 +4,7 @@ With the drawn bandgap and divider in the models configuration, the charge bench
 181 s against 32 s on the schematic (`signoff sim signoff/kosdip.toml charge --corner tt`, run
 side by side with `--schematic`). Magic's extraction gives each drawn rhigh unit its own device,
 which undoes the merging that the schematic does for simulation (see sim-resistor-units.md):
-550 units and 58 dummies (44 npn13G2, 14 rhigh), the input pair and other wide MOS as 10 um
+about 550 units, 44 dummy npn13G2 and 18 dummy rhigh units, the input pair and other wide MOS as 10 um
 fingers, and about 2,900 coupling capacitors, most of them under 0.2 fF.
 
 layout/reduce.py now turns the extraction (`signoff extract signoff/kosdip_core.toml`) into the
