@@ -16,6 +16,14 @@ XNY2 ny in_b  vss vss sg13_hv_nmos w=4u l=0.5u
 XPX x y vsup vsup sg13_hv_pmos w=0.5u l=5u ; w/l 0.1 so the pull-downs win, still restores 20 fF in 100 ns at 1.45 V ss
 XPY y x vsup vsup sg13_hv_pmos w=0.5u l=5u
 
+* keepers
+* hold y low while vdd is absent, or a cell that comes first leaves y floating near 1 V and the
+* out_hb buffer conducts; weak and stacked, so they never fight a pull-down
+XKX1 x  y  kx  vss sg13_hv_nmos w=0.3u l=2u
+XKX2 kx y  vss vss sg13_hv_nmos w=0.3u l=2u
+XKY1 y  x  ky  vss sg13_hv_nmos w=0.3u l=2u
+XKY2 ky x  vss vss sg13_hv_nmos w=0.3u l=2u
+
 * power-up skew
 * a cell that rises before vdd couples x up and holds y down, so out_h wakes at 0
 XCX x vsup cap_cmim w=3u l=3u ; 14 fF against about 5 fF of latch node
