@@ -53,14 +53,14 @@ def value(text):
 
 def devices(body):
     """Split the body into rhigh units, capacitors, float resistors and other devices."""
-    units, caps, others = [], [], []
+    units, caps, others, floats = [], [], [], []
     for line in body:
         words = line.split()
         kind = words[0][0].upper()
         if kind == "C":
             caps.append((words[1], words[2], value(words[3])))
         elif kind == "R" and words[0].lower().startswith("rfloat"):
-            continue
+            floats.append(words[1])
         elif kind == "X" and "rhigh" in (w.lower() for w in words):
             params = dict(w.split("=", 1) for w in words if "=" in w)
             if words[4].lower() != "rhigh" or params.get("b", "0") != "0":
@@ -72,7 +72,7 @@ def devices(body):
             others.append(words)
         else:
             raise ReduceError(f"unexpected line: {line}")
-    return units, caps, others
+    return units, caps, others, floats
 
 
 def is_dummy(words):
@@ -169,7 +169,7 @@ def reduce(name, src, dst):
     cell, ports, body = parse(src)
     if cell != name:
         raise ReduceError(f"{src}: holds {cell}, not {name}")
-    units, caps, others = devices(body)
+    units, caps, others, floats = devices(body)
     others = [w for w in others if not is_dummy(w)]
     units = [u for u in units if u["a"] != u["b"]]
 
@@ -213,6 +213,11 @@ def reduce(name, src, dst):
         merged[tuple(sorted((net, "vss")))] += c
     for k, ((a, b), c) in enumerate(sorted(merged.items())):
         lines.append(f"C{k} {a} {b} {c:.4e}")
+
+    # a net left with capacitors alone keeps the extraction's 1e15 ohm tie, or the operating
+    # point has no solution
+    for k, net in enumerate(sorted(set(floats) - set(share))):
+        lines.append(f"Rfloat{k} {net} 0 1e15")
 
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text(f"* {name}, extracted by Magic and reduced by layout/reduce.py (generated)\n"
