@@ -131,47 +131,56 @@ def decisions(tab, latch, cap, flag, cell, high_latch, high_logic):
     return out
 
 
-def trip_from_decisions(decs, kind):
-    """The cell voltage at which the flag first toggles among decisions on a monotonic ramp.
+def hold_windows(decs, fall_start, rise_start, jump):
+    """Split the decisions of a trip run into its parts: the first decision, the falling
+    window's approach and the window itself (from the first decision at or below fall_start),
+    then the rising window's approach (from the first rise of more than jump between two
+    decisions) and that window (from the first decision at or above rise_start). The flag must
+    stay 0 on the way to the falling window and 1 on the way to the rising one."""
+    if len(decs) < 2:
+        raise MeasureError(f"only {len(decs)} decisions")
+    first, rest = decs[0], decs[1:]
+    i = next((k for k, d in enumerate(rest) if d[1] <= fall_start), None)
+    if i is None:
+        raise MeasureError(f"the cell never came down to the falling window's start {fall_start:.4f} V")
+    j = next((k for k in range(i + 1, len(rest)) if rest[k][1] > rest[k - 1][1] + jump), len(rest))
+    r = next((k for k in range(j, len(rest)) if rest[k][1] >= rise_start), len(rest))
+    parts = [first], rest[:i], rest[i:j], rest[j:r], rest[r:]
+    for approach, flag, kind in ((parts[1], 0, "falling"), (parts[3], 1, "rising")):
+        if any(d[2] != flag for d in approach):
+            raise MeasureError(f"the flag moved on the way to the {kind} window")
+    return parts
 
-    kind 'fall': the flag goes 0 to 1 as the cell falls; 'rise': 1 to 0 as it rises. Only
-    pairs of decisions between which the cell moved that way count (a set at a constant cell,
-    the first decision after reset, does not); a toggle the other way on such a pair is an
-    error. The trip is the midpoint between the cell at the last decision before the toggle
-    and at the toggling one, good to half a step. Returns (trip, step)."""
-    want = {"fall": (0, 1), "rise": (1, 0)}.get(kind)
-    if want is None:
+
+def window_trip(run, kind, lo, hi, lead):
+    """The trip in one hold-mode window: the cell halfway between the decision before the flag
+    toggles and the toggling one.
+
+    kind 'fall': the cell falls and the flag goes 0 to 1; 'rise': it rises and the flag goes 1
+    to 0. The run starts at the window's start, just after the cell's jump to it. The window
+    fails if the flag toggles within the first lead decisions (the preamplifier and the bandgap
+    still remember the jump), if it never toggles, if
+    the cell did not move the window's way between the two decisions, or if either lies
+    outside lo to hi. Returns (trip, step, decisions ahead of the toggle)."""
+    before = {"fall": 0, "rise": 1}.get(kind)
+    if before is None:
         raise MeasureError(f"kind must be fall or rise, not {kind}")
-    for (t0, v0, f0), (t1, v1, f1) in zip(decs, decs[1:]):
-        moving = v1 < v0 if kind == "fall" else v1 > v0
-        if not moving:
-            continue
-        if (f0, f1) == want:
-            return 0.5 * (v0 + v1), abs(v1 - v0)
-        if (f1, f0) == want:
-            raise MeasureError(f"the flag toggled the wrong way at {t1:g} s on a {kind}ing cell")
-    raise MeasureError(f"no {kind} toggle among {len(decs)} decisions")
-
-
-def fine_run_before(decs, trip, kind, max_step):
-    """How many decisions ran the ramp's way in steps of at most max_step before the decision
-    pair that brackets trip (the one trip_from_decisions found)."""
-    idx = None
-    for i in range(1, len(decs)):
-        v0, v1 = decs[i - 1][1], decs[i][1]
-        if 0.5 * (v0 + v1) == trip and abs(v1 - v0) <= max_step:
-            idx = i - 1
-            break
-    if idx is None:
-        raise MeasureError("the trip is not between two decisions")
-    n = 0
-    while idx - n - 1 >= 0:
-        va, vb = decs[idx - n - 1][1], decs[idx - n][1]
-        moving = vb < va if kind == "fall" else vb > va
-        if not moving or abs(vb - va) > max_step:
-            break
-        n += 1
-    return n
+    kind_word = {"fall": "falling", "rise": "rising"}[kind]
+    if not run:
+        raise MeasureError(f"no decisions in the {kind_word} window")
+    if run[0][2] != before:
+        raise MeasureError(f"the flag was {run[0][2]} at the start of the {kind_word} window")
+    i = next((j for j, d in enumerate(run) if d[2] != before), None)
+    if i is None:
+        raise MeasureError(f"no toggle in the {kind_word} window ({run[0][1]:.4f} to {run[-1][1]:.4f} V)")
+    if i < lead:
+        raise MeasureError(f"the {kind_word} window toggled at its decision {i + 1}, within {lead} of the jump")
+    v0, v1 = run[i - 1][1], run[i][1]
+    if not (v1 < v0 if kind == "fall" else v1 > v0):
+        raise MeasureError(f"the {kind_word} window toggled where the cell did not move its way ({v1:.4f} V)")
+    if not (lo <= min(v0, v1) and max(v0, v1) <= hi):
+        raise MeasureError(f"the {kind_word} toggle at {v1:.4f} V is outside its window {lo:.4f} to {hi:.4f} V")
+    return 0.5 * (v0 + v1), abs(v1 - v0), i
 
 
 def settling_time(t, v, t0, t_end, tol, hold=0.0):

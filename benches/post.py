@@ -56,68 +56,103 @@ def ramp(d):
     }
 
 
-def _hold_decisions(d, name):
-    cols = ["v(vdd)", "v(cell)", "v(flag)", "v(cap)", "v(hold)", "v(xafe.latch_h)", "v(xafe.vbat_sw)"]
-    tab = _tab(d, name, cols)
+HOLD_COLUMNS = ["v(vdd)", "v(cell)", "v(vbat)", "v(flag)", "v(cap)", "v(hold)", "v(xafe.latch_h)",
+                "v(xafe.vbat_sw)", "v(xafe.vref)", "v(xafe.tap_a)", "v(xafe.tap_b)"]
+FALL_WINDOW = (-0.015, 0.015)     # about the predicted trips, as benches/include/hold_windows.spice
+RISE_WINDOW = (-0.020, 0.015)
+HOLD_START_V = 1.80
+JUMP_V = 0.005
+LEAD = 8
+
+
+def hold_trips(d, name="hold.dat"):
+    """Trips from the hold-mode windows. The predictions come from vref and the two tap ratios
+    read 0.6 us before the first latch edge, with the cell at 1.80 V and the flag at 0. Each
+    window starts where the cell reaches its start about the prediction, and its toggle must
+    lie inside it."""
+    tab = _tab(d, name, HOLD_COLUMNS)
     t, vdd = tab["time"], _vdd(tab)
     vsw = max(tab["v(xafe.vbat_sw)"])
     decs = m.decisions(tab, "v(xafe.latch_h)", "v(cap)", "v(flag)", "v(cell)", vsw, vdd)
     hold_rise = m.crossings(t, tab["v(hold)"], 0.5 * vdd, "rise")
-    if not hold_rise:
-        raise m.MeasureError("hold never rose")
-    first = decs[0][0] - hold_rise[0] if decs else None
-    if first is None:
-        raise m.MeasureError("no decision")
-    return decs, first
-
-
-def hold_trips(d, name, max_step=0.002, lead=8):
-    """Falling and rising trips from a fine hold-mode ramp (0.5 mV a decision). The toggle must
-    come after at least lead decisions on the fine ramp (steps of at most max_step the same
-    way), so that the preamplifier has forgotten the jump to the ramp's start."""
-    decs, first = _hold_decisions(d, name)
-    fall, step_f = m.trip_from_decisions(decs, "fall")
-    rise, step_r = m.trip_from_decisions(decs, "rise")
-    for kind, trip, step in (("fall", fall, step_f), ("rise", rise, step_r)):
-        if step > max_step:
-            raise m.MeasureError(f"the fine ramp did not bracket the {kind} trip ({step*1e3:.1f} mV step)")
-        if m.fine_run_before(decs, trip, kind, max_step) < lead:
-            raise m.MeasureError(f"the {kind} trip came within {lead} decisions of the fine ramp's start:"
-                                 " the window did not reach far enough")
-    return fall, rise, first, max(step_f, step_r)
-
-
-def trip(d):
-    fall, rise, first, step = hold_trips(d, "hold.dat")
+    if not hold_rise or not decs:
+        raise m.MeasureError("no hold rise or no decision")
+    t_read = decs[0][0] - 0.6e-6
+    vref, vbat = (m.value_at(t, tab[k], t_read) for k in ("v(xafe.vref)", "v(vbat)"))
+    ratio_a, ratio_b = (m.value_at(t, tab[k], t_read) / vbat for k in ("v(xafe.tap_a)", "v(xafe.tap_b)"))
+    if not (0.3 < vref < 0.7 and 0 < ratio_b < ratio_a < 1):
+        raise m.MeasureError(f"vref {vref:.4f} V and tap ratios {ratio_a:.4f}, {ratio_b:.4f} predict no trip")
+    pred_fall, pred_rise = vref / ratio_a, vref / ratio_b
+    first = decs[0]
+    if abs(first[1] - HOLD_START_V) > 0.005 or first[2] != 0:
+        raise m.MeasureError(f"the first decision saw {first[1]:.4f} V and flag {first[2]}, not 1.80 V and 0")
+    tol = 0.0005
+    _, _, fall_run, _, rise_run = m.hold_windows(decs, pred_fall + FALL_WINDOW[1] + tol,
+                                                 pred_rise + RISE_WINDOW[0] - tol, JUMP_V)
+    windows = (("fall", fall_run, pred_fall, FALL_WINDOW), ("rise", rise_run, pred_rise, RISE_WINDOW))
+    found = {}
+    for kind, run, pred, (lo, hi) in windows:
+        start = hi if kind == "fall" else lo
+        if not run or abs(run[0][1] - (pred + start)) > 0.002:
+            got = f"{run[0][1]:.4f} V" if run else "nowhere"
+            raise m.MeasureError(f"the {kind} window starts {got}, not at {pred + start:.4f} V from the predicted trip")
+        found[kind] = m.window_trip(run, kind, pred + lo - tol, pred + hi + tol, LEAD)
     return {
-        "fall_v": fall,
-        "rise_v": rise,
-        "hyst_mv": (rise - fall) * 1e3,
-        "first_decision_us": first * 1e6,
-        "step_mv": step * 1e3,
+        "fall": found["fall"][0], "rise": found["rise"][0], "pred_fall": pred_fall, "pred_rise": pred_rise,
+        "first": first[0] - hold_rise[0], "step": max(found["fall"][1], found["rise"][1]),
     }
 
 
-DECIDE_CASES = (  # file, flag before, expected flag after
-    ("decide_fall_below.dat", 0, 1),
-    ("decide_fall_above.dat", 0, 0),
-    ("decide_rise_above.dat", 1, 0),
-    ("decide_rise_below.dat", 1, 1),
+def trip(d):
+    h = hold_trips(d)
+    return {
+        "fall_v": h["fall"],
+        "rise_v": h["rise"],
+        "hyst_mv": (h["rise"] - h["fall"]) * 1e3,
+        "first_decision_us": h["first"] * 1e6,
+        "pred_fall_v": h["pred_fall"],
+        "pred_rise_v": h["pred_rise"],
+        "step_mv": h["step"] * 1e3,
+    }
+
+
+def lag(normal, slow):
+    """Trips of two trip runs, the second on a ramp four times slower, and their differences.
+    The preamplifier lags a ramp in proportion to its rate, so the first run's own lag is 4/3
+    of the difference."""
+    a, b = hold_trips(normal), hold_trips(slow)
+    return {
+        "fall_v": a["fall"], "fall_slow_v": b["fall"], "rise_v": a["rise"], "rise_slow_v": b["rise"],
+        "fall_lag_mv": (b["fall"] - a["fall"]) * 4 / 3 * 1e3,
+        "rise_lag_mv": (a["rise"] - b["rise"]) * 4 / 3 * 1e3,
+    }
+
+
+DECIDE_CASES = (  # file, trip, cell from it, flag before, flag wanted after
+    ("decide_fall_below.dat", "fall", -0.008, 0, 1),
+    ("decide_fall_above.dat", "fall", 0.010, 0, 0),
+    ("decide_rise_above.dat", "rise", 0.008, 1, 0),
+    ("decide_rise_below.dat", "rise", -0.010, 1, 1),
 )
 
 
 def decide(d):
-    """Four cold samples 10 mV beyond each threshold: wrong flags 70 us after the strobe, and
-    the worst time from strobe to the flag's capture (cap's fall, or the flag's move if later)."""
-    fall, rise, _, _ = hold_trips(d, "hold.dat")
+    """Four cold samples about each hold-mode trip (see benches/decide.sp): wrong flags 70 us after the strobe,
+    and the worst time from strobe to the flag's capture (cap's fall, or the flag's move if
+    later). Each sample's cell must sit within 0.5 mV of its place."""
+    h = hold_trips(d)
     errors, times = 0, []
-    for name, before, want in DECIDE_CASES:
-        tab = _tab(d, name, ["v(vdd)", "v(flag)", "v(cap)", "v(strobe)"])
+    for name, kind, offset, before, want in DECIDE_CASES:
+        tab = _tab(d, name, ["v(vdd)", "v(cell)", "v(flag)", "v(cap)", "v(strobe)"])
         t, vdd = tab["time"], _vdd(tab)
         stb = m.crossings(t, tab["v(strobe)"], 0.5 * vdd, "rise")
         caps = m.crossings(t, tab["v(cap)"], 0.5 * vdd, "fall")
         if len(stb) != 1 or len(caps) != 1:
             raise m.MeasureError(f"{name}: {len(stb)} strobes and {len(caps)} cap pulses, not one each")
+        cell = m.value_at(t, tab["v(cell)"], stb[0])
+        if abs(cell - (h[kind] + offset)) > 0.0005:
+            raise m.MeasureError(f"{name}: the cell is {cell:.4f} V, not {offset*1e3:+.0f} mV from the"
+                                 f" {kind} trip {h[kind]:.4f} V")
         if m.logic_at(t, tab["v(flag)"], stb[0], vdd) != before:
             raise m.MeasureError(f"{name}: the flag was not preset to {before}")
         got = m.logic_at(t, tab["v(flag)"], stb[0] + 70e-6, vdd)
@@ -127,8 +162,8 @@ def decide(d):
     return {
         "errors": errors,
         "flag_us": max(times) * 1e6,
-        "hold_fall_v": fall,
-        "hold_rise_v": rise,
+        "hold_fall_v": h["fall"],
+        "hold_rise_v": h["rise"],
     }
 
 
@@ -196,20 +231,70 @@ def sleep(d):
     return {"ibat_na": a * 1e9, "ibat_late_na": b * 1e9}
 
 
+def vbat_first(d):
+    """The cell up 40 us before vdd and no strobe: on_h pulses above half the cell and the
+    switched rail's peak (both from the cell's 0.5 V crossing on), the flag's highest level
+    once vdd is up, and the cell current from 200 to 300 us after vdd is up, checked against
+    300 to 400 us as in the sleep bench. Also the cell current before vdd, for the record."""
+    cols = ["v(vdd)", "v(vbat)", "v(flag)", "v(xafe.on_h)", "v(xafe.vbat_sw)", "i(vcell)"]
+    tab = _tab(d, "vbat_first.dat", cols)
+    t, vdd, vbat = tab["time"], _vdd(tab), tab["v(vbat)"]
+    cell_up = m.crossings(t, vbat, 0.5, "rise")
+    vdd_start = m.crossings(t, tab["v(vdd)"], 0.05 * vdd, "rise")
+    vdd_up = m.crossings(t, tab["v(vdd)"], 0.95 * vdd, "rise")
+    if len(cell_up) != 1 or len(vdd_start) != 1 or len(vdd_up) != 1:
+        raise m.MeasureError("expected the cell and vdd to rise once each")
+    t_cell, t_vdd = cell_up[0], vdd_up[0]
+    if vdd_start[0] - t_cell < 30e-6:
+        raise m.MeasureError(f"vdd started only {(vdd_start[0] - t_cell)*1e6:.1f} us after the cell")
+    if t[-1] < t_vdd + 400e-6:
+        raise m.MeasureError("the table ends before the late window")
+
+    # on_h pulses, a pulse being a run of points above half the cell
+    pulses, high = 0, False
+    for ti, on_h, cell in zip(t, tab["v(xafe.on_h)"], vbat):
+        if ti < t_cell:
+            continue
+        now = on_h > 0.5 * cell
+        pulses += now and not high
+        high = now
+    rail = max(v for ti, v in zip(t, tab["v(xafe.vbat_sw)"]) if ti >= t_cell)
+    flag = max(v for ti, v in zip(t, tab["v(flag)"]) if ti >= t_vdd)
+
+    icell = [-x for x in tab["i(vcell)"]]
+    before = m.window_mean(t, icell, t_cell + 20e-6, vdd_start[0])
+    a = m.window_mean(t, icell, t_vdd + 200e-6, t_vdd + 300e-6)
+    b = m.window_mean(t, icell, t_vdd + 300e-6, t_vdd + 400e-6)
+    if abs(a - b) > max(0.1 * max(abs(a), abs(b)), 1e-12):
+        raise m.MeasureError(f"cell current not settled: {a*1e12:.1f} pA then {b*1e12:.1f} pA")
+    return {
+        "spurious_on": pulses,
+        "vbat_sw_max_v": rail,
+        "flag_v": flag,
+        "ibat_na": a * 1e9,
+        "ibat_late_na": b * 1e9,
+        "ibat_novdd_na": before * 1e9,
+    }
+
+
 BENCHES = {"ramp": ramp, "trip": trip, "decide": decide, "startup": startup,
-           "charge": charge, "sleep": sleep}
+           "charge": charge, "sleep": sleep, "vbat_first": vbat_first}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
     d = os.environ.get("SIGNOFF_DIR")
-    if not d:
-        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "lag":
+        work = lambda: lag(argv[2], argv[3])  # noqa: E731
+    elif len(argv) == 2 and argv[1] in BENCHES:
+        if not d:
+            print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        work = lambda: BENCHES[argv[1]](d)  # noqa: E731
+    else:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}, or post.py lag FOLDER SLOW_FOLDER", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](d)
+        figures = work()
     except m.MeasureError as e:
         print(f"post.py {argv[1]}: {e}", file=sys.stderr)
         return 1

@@ -42,7 +42,7 @@ def pulse(t, starts, width, high, edge=5e-9):
     return out
 
 
-# ---- read_table ---------------------------------------------------------------------------
+# read_table
 
 def test_read_table_reads_columns(tmp_path):
     p = tmp_path / "a.dat"
@@ -72,7 +72,7 @@ def test_read_table_garbled_fails(tmp_path, bad):
         m.read_table(p, ["v(a)"])
 
 
-# ---- crossings, levels -------------------------------------------------------------------
+# crossings, levels
 
 def test_crossings_rise_and_fall_are_told_apart():
     t = grid(10e-6, 0.01e-6)
@@ -95,7 +95,7 @@ def test_logic_at_refuses_a_middle_level():
         m.value_at(t, v, 3.0)
 
 
-# ---- toggles -----------------------------------------------------------------------------
+# toggles
 
 def test_count_toggles():
     assert m.count_toggles([1, 1, 0, 0, 0, 1]) == (1, 1)
@@ -116,44 +116,7 @@ def test_ramp_errors(flags, errors):
     assert m.ramp_errors(flags)[0] == errors
 
 
-# ---- trips from decisions ----------------------------------------------------------------
-
-def _ramp_decisions(v_start, step, n, trip, kind, t0=0.0):
-    decs, flag = [], 0 if kind == "fall" else 1
-    for k in range(n):
-        v = v_start + k * step
-        if kind == "fall" and v < trip:
-            flag = 1
-        if kind == "rise" and v > trip:
-            flag = 0
-        decs.append((t0 + 2e-6 * k, v, flag))
-    return decs
-
-
-def test_trip_fall_and_rise_known():
-    fall = _ramp_decisions(1.62, -0.0005, 80, 1.6012, "fall")
-    trip, step = m.trip_from_decisions(fall, "fall")
-    assert abs(trip - 1.6012) <= 0.00025 + 1e-12
-    assert step == pytest.approx(0.0005)
-    rise = _ramp_decisions(1.66, 0.0005, 80, 1.6833, "rise")
-    trip, _ = m.trip_from_decisions(rise, "rise")
-    assert abs(trip - 1.6833) <= 0.00025 + 1e-12
-    with pytest.raises(m.MeasureError):
-        m.trip_from_decisions(fall, "rise")      # a falling ramp has no rise toggle
-
-
-def test_trip_ignores_a_set_at_constant_cell_and_refuses_a_wrong_way_toggle():
-    decs = [(0, 1.45, 0), (2e-6, 1.45, 1)] + _ramp_decisions(1.62, -0.001, 40, 1.60, "fall", 4e-6)
-    # the set at 1.45 V (first decision after reset) is not the trip; the ramp starts with
-    # flag 0 again only if the circuit cleared it, so give the ramp its own start
-    trip, _ = m.trip_from_decisions(decs[2:], "fall")
-    assert trip == pytest.approx(1.5995, abs=1e-4)
-    wrong = [(0, 1.62, 1), (2e-6, 1.61, 0)]
-    with pytest.raises(m.MeasureError, match="wrong way"):
-        m.trip_from_decisions(wrong, "fall")
-
-
-# ---- settling, integrals -------------------------------------------------------------------
+# settling, integrals
 
 def test_settling_time_of_an_exponential():
     tau = 5e-6
@@ -180,7 +143,7 @@ def test_integral_and_mean():
         m.integral(t, i, 0.0, 11e-6)
 
 
-# ---- the benches' post-processing on synthetic tables --------------------------------------
+# the benches' post-processing on synthetic tables
 
 VDD = 1.2
 
@@ -251,26 +214,38 @@ def test_post_charge_and_sleep(tmp_path):
         post.sleep(str(tmp_path))
 
 
-def _decide_tables(tmp_path, capture_delays):
+HOLD = {"fall": 1.6, "rise": 1.68, "pred_fall": 1.6, "pred_rise": 1.68, "first": 67.5e-6, "step": 5e-4}
+
+
+def _decide_tables(tmp_path, capture_delays, misplace=0.0):
     """Four cold samples whose flags end as wanted; the flag moves capture_delays after cap."""
     dt = 0.05e-6
     t = grid(85e-6, dt)
-    for (name, before, want), dly in zip(post.DECIDE_CASES, capture_delays):
+    for (name, kind, offset, before, want), dly in zip(post.DECIDE_CASES, capture_delays):
         strobe = pulse(t, [10.52e-6], 0.2e-6, VDD)
         cap = pulse(t, [77e-6], 0.5e-6, VDD)
         flag = [VDD * (before if x < 77.5e-6 + dly else want) for x in t]
-        write_table(tmp_path / name, {"time": t, "v(vdd)": [VDD] * len(t), "v(flag)": flag,
-                                      "v(cap)": cap, "v(strobe)": strobe})
+        cell = [HOLD[kind] + offset + misplace] * len(t)
+        write_table(tmp_path / name, {"time": t, "v(vdd)": [VDD] * len(t), "v(cell)": cell,
+                                      "v(flag)": flag, "v(cap)": cap, "v(strobe)": strobe})
 
 
 def test_post_decide_cold_cases_take_the_worst_time(tmp_path, monkeypatch):
-    monkeypatch.setattr(post, "hold_trips", lambda d, name: (1.6, 1.68, 66e-6, 5e-4))
+    monkeypatch.setattr(post, "hold_trips", lambda d: HOLD)
     for delays in ([0.1e-6, 0, 2e-6, 0], [2e-6, 0, 0.1e-6, 0]):
         _decide_tables(tmp_path, delays)
         fig = post.decide(str(tmp_path))
         assert fig["errors"] == 0
         # case 1 or 3 moves the flag 2 us after cap's end: 77.5 + 2 - 10.52 us
         assert fig["flag_us"] == pytest.approx(77.5 + 2 - 10.52, abs=0.05)
+        assert fig["hold_fall_v"] == 1.6 and fig["hold_rise_v"] == 1.68
+
+
+def test_post_decide_refuses_a_misplaced_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "hold_trips", lambda d: HOLD)
+    _decide_tables(tmp_path, [0, 0, 0, 0], misplace=0.002)
+    with pytest.raises(m.MeasureError, match="not"):
+        post.decide(str(tmp_path))
 
 
 def test_post_main_needs_its_folder(monkeypatch, capsys):
@@ -309,20 +284,3 @@ def test_post_startup_settling_and_drift(tmp_path):
     fig = post.startup(str(tmp_path))
     assert fig["vref_drift_uv"] > 60
     assert fig["vref_us"] > 100
-
-
-def test_fine_run_before_counts_the_fine_decisions_ahead_of_the_toggle():
-    # a jump from 1.45 V to 1.685 V, then 0.5 mV a decision rising; the trip at 1.6864 V
-    decs = [(0, 1.45, 1), (2e-6, 1.45, 1)] + _ramp_decisions(1.685, 0.0005, 20, 1.6864, "rise", 4e-6)
-    trip, _ = m.trip_from_decisions(decs, "rise")
-    assert m.fine_run_before(decs, trip, "rise", 0.002) == 2      # toggled 3 decisions into the ramp
-    # the same trip reached from 40 mV below: 78 fine decisions ahead of it
-    decs = [(0, 1.45, 1)] + _ramp_decisions(1.6464, 0.0005, 100, 1.6864, "rise", 2e-6)
-    trip, _ = m.trip_from_decisions(decs, "rise")
-    assert m.fine_run_before(decs, trip, "rise", 0.002) >= 8
-    # falling, both ways of counting
-    decs = [(0, 1.9, 0)] + _ramp_decisions(1.62, -0.0005, 80, 1.6012, "fall", 2e-6)
-    trip, _ = m.trip_from_decisions(decs, "fall")
-    assert m.fine_run_before(decs, trip, "fall", 0.002) == 37     # 1.6200 down to 1.6015 V
-    with pytest.raises(m.MeasureError):
-        m.fine_run_before(decs, 1.234, "fall", 0.002)
