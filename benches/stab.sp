@@ -12,7 +12,7 @@ Xib     vbat_sw 0 on_h on_hb pbias          ibias
 Xbg     vbat_sw 0 on_h on_hb pbias vref ngo ng bandgap
 Vtap    tap_s 0 0.5
 Rtap    tap_s vtap 500k
-Xcmp    vbat_sw 0 on_h pbias vtap vref latch_h outp outn comparator
+Xcmp    vbat_sw 0 on_h on_hb pbias vtap vref latch_h outp outn comparator
 XWpb    pbias   0 cparasitic c=30f
 XWref   vref    0 cparasitic c=30f
 XWtap   vtap    0 cparasitic c=30f

@@ -9,7 +9,7 @@ Xls_lat vdd vbat_sw vss latch latch_h latch_hb ls_up
 Xib     vbat_sw vss on_h on_hb pbias            ibias
 Xbg     vbat_sw vss on_h on_hb pbias vref bg_ng bg_ng bandgap  ; loop closed here, so stab can open it
 Xdiv    vbat vss on_hb sel_h sel_hb vtap tap_a tap_b divider
-Xcmp    vbat_sw vss on_h pbias vtap vref latch_h outp outn comparator
+Xcmp    vbat_sw vss on_h on_hb pbias vtap vref latch_h outp outn comparator
 
 * decision to the 1.2 V flag latch
 Xld     vdd vss rst_n cap outp outn flag flag_b ls_down

@@ -10,11 +10,9 @@ channels that are now in subthreshold (the NMOS diode loads, the input and reset
 decays slowly. The block's ports carry no signal that is high while it is off: on_h is 0 then,
 and an NMOS pull-down needs a gate at a raw-vbat high level (on_hb).
 
-Change: none in this cut; the port list is the shared one. Every node has a DC path (a
-channel) to vss or to vbat_sw, so the DC solution in sleep is 0 V everywhere and nothing draws
-current from a rail (vbat_sw is held at 0 by vswitch). If hard ties are wanted, add on_hb as a
-port and NMOS pull-downs (gate on_hb, w=0.5u l=1u) on ap, an, tail, x, y, outp and outn.
+Change: the comparator now has on_hb as a port and seven off clamps (sg13_hv_nmos w 0.5u l 2u,
+gate on_hb) on tail, ap, an, x, y, outp and outn, as ibias has on its diode gates, so every
+inner node is tied to vss while the monitor is off. They are off while it is on.
 
-Run: scratch comparator folder, cmp_offstate.sp (tt, schematic).
-
-Result: listed as open: nodes reach 0.2 V 1 ms after power-down and 0 V at the DC point.
+Run: `signoff sim signoff/kosdip.toml ramp trip --corner tt` (schematic comparator, extracted
+core), then every row of CI's run at the three corners.
