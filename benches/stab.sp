@@ -20,8 +20,8 @@ XWtap   vtap    0 cparasitic c=30f
 Vinj ng ngo dc 0 ac 1
 Iinj 0 ng dc 0 ac 0
 .option itl1=500
-.param ns_xbg_na=0 ns_xbg_nb=0 ns_ng=0 ns_ngo=0 ns_xbg_sx=0 ns_xbg_sy=0 ns_vref=0 ns_xbg_ta=0 ns_xbg_tb=0 ns_xbg_da=0 ns_xbg_db=0 ns_xbg_dp=0 ns_xbg_tail=0 ns_pbias=0 ns_xib_g=0 ns_xib_h=0 ns_xib_x=0 ns_xib_c=0 ns_xib_k=0 ns_xib_kb=0 ns_vbat_sw=0
-.nodeset v(xbg.na)={ns_xbg_na} v(xbg.nb)={ns_xbg_nb} v(ng)={ns_ng} v(ngo)={ns_ngo} v(xbg.sx)={ns_xbg_sx} v(xbg.sy)={ns_xbg_sy} v(vref)={ns_vref} v(xbg.ta)={ns_xbg_ta} v(xbg.tb)={ns_xbg_tb} v(xbg.da)={ns_xbg_da} v(xbg.db)={ns_xbg_db} v(xbg.dp)={ns_xbg_dp} v(xbg.tail)={ns_xbg_tail} v(pbias)={ns_pbias} v(xib.g)={ns_xib_g} v(xib.h)={ns_xib_h} v(xib.x)={ns_xib_x} v(xib.c)={ns_xib_c} v(xib.k)={ns_xib_k} v(xib.kb)={ns_xib_kb} v(vbat_sw)={ns_vbat_sw}
+.param ns_xbg_na=0 ns_xbg_nb=0 ns_ng=0 ns_ngo=0 ns_xbg_sx=0 ns_xbg_sy=0 ns_vref=0 ns_xbg_ta=0 ns_xbg_tb=0 ns_xbg_da=0 ns_xbg_db=0 ns_xbg_dp=0 ns_xbg_tail=0 ns_pbias=0 ns_xib_g=0 ns_xib_h=0 ns_xib_x=0 ns_xib_c=0 ns_xib_k=0 ns_xib_kb=0 ns_vbat_sw=0 ns_xbg_ncz=0 ns_xbg_nsu=0 ns_xbg_sxl=0 ns_xbg_sxe=0
+.nodeset v(xbg.na)={ns_xbg_na} v(xbg.nb)={ns_xbg_nb} v(ng)={ns_ng} v(ngo)={ns_ngo} v(xbg.sx)={ns_xbg_sx} v(xbg.sy)={ns_xbg_sy} v(vref)={ns_vref} v(xbg.ta)={ns_xbg_ta} v(xbg.tb)={ns_xbg_tb} v(xbg.da)={ns_xbg_da} v(xbg.db)={ns_xbg_db} v(xbg.dp)={ns_xbg_dp} v(xbg.tail)={ns_xbg_tail} v(pbias)={ns_pbias} v(xib.g)={ns_xib_g} v(xib.h)={ns_xib_h} v(xib.x)={ns_xib_x} v(xib.c)={ns_xib_c} v(xib.k)={ns_xib_k} v(xib.kb)={ns_xib_kb} v(vbat_sw)={ns_vbat_sw} v(xbg.ncz)={ns_xbg_ncz} v(xbg.nsu)={ns_xbg_nsu} v(xbg.sxl)={ns_xbg_sxl} v(xbg.sxe)={ns_xbg_sxe}
 .control
 tran 50n 150u uic
 let vref_tr = v(vref)[length(v(vref))-1]
@@ -68,6 +68,14 @@ let x = v(xib.kb)[length(v(xib.kb))-1]
 alterparam ns_xib_kb = $&x
 let x = v(vbat_sw)[length(v(vbat_sw))-1]
 alterparam ns_vbat_sw = $&x
+let x = v(xbg.ncz)[length(v(xbg.ncz))-1]
+alterparam ns_xbg_ncz = $&x
+let x = v(xbg.nsu)[length(v(xbg.nsu))-1]
+alterparam ns_xbg_nsu = $&x
+let x = v(xbg.sxl)[length(v(xbg.sxl))-1]
+alterparam ns_xbg_sxl = $&x
+let x = v(xbg.sxe)[length(v(xbg.sxe))-1]
+alterparam ns_xbg_sxe = $&x
 reset
 op
 let vref_op = v(vref)

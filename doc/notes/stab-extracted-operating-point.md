@@ -30,3 +30,7 @@
   extracted core: phase margin 57.5 deg (tt), 52.3 deg (slow_cold), 65.7 deg (fast_hot), against
   63.5, 59.7 and 69.5 deg on the schematic. The extracted capacitance on the amplifier's nodes
   costs 4 to 7 deg.
+- At the crossing ss_bcs (ss MOS, passives bcs) the operating point still failed on the reduced
+  core while the six other crossings ran (57.0 to 65.9 deg, `signoff sim sweeps/crossings.toml
+  stab`). The start-up's inner nets ncz, nsu, sxl and sxe had no nodeset. With them the bench
+  gives 62.1 deg at ss_bcs and 57.5 deg at tt, unchanged there.
