@@ -1,13 +1,13 @@
 # kosdip: build the sequencer's co-simulation library, run a sample, run the tests and sign-off.
 #   make sample   one sample at the typical corner: the six-strobe ramp bench, transistors
 #   make test     the project's own tests, then `signoff run` on each configuration in signoff/
-#   make hold     the hold-mode trip and decide benches at tt (outside CI: too long for it)
+#   make lag      the trip bench's ramp lag at tt: trips on the normal ramp and one four times slower
 SHELL := /bin/bash
 COSIM := build/cosim/kosdip_seq_cosim.so
 RTL   := rtl/kosdip_seq.sv rtl/kosdip_seq_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint sample test unit signoff pending hold
+.PHONY: all cosim lint sample test unit signoff pending lag gds reduced
 all: cosim
 
 cosim: $(COSIM)
@@ -25,20 +25,70 @@ $(COSIM): $(RTL)
 	  $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/cosim/vlnggen.log; echo "no $@"; exit 1)
 
-sample: $(COSIM)
+sample: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml ramp --corner tt
 
-# The hold-mode benches (trip, decide), too long for CI for now: one nominal run each at tt.
-hold: $(COSIM)
-	signoff sim sweeps/kosdip-hold.toml trip decide --corner tt --samples 0
+# The trip bench at tt on its own ramp and on one four times slower; the preamplifier's lag is
+# proportional to the rate, so the normal ramp's lag is 4/3 of the difference.
+LAG := build/signoff/lag
+lag: $(COSIM)
+	signoff sim signoff/kosdip.toml trip --corner tt --samples 0 --at ramp_scale=1,0.25 --out $(LAG) -j 2
+	python3 benches/post.py lag $(LAG)/spec/trip/tt_ramp_scale_1.0 $(LAG)/spec/trip/tt_ramp_scale_0.25
+
+# the drawn core, from the kit's PCells (PYTHON_EXE has the klayout module)
+gds:
+	$(PYTHON_EXE) layout/core.py
+
+# the drawn core extracted, then its rhigh units joined for the whole-circuit benches
+reduced: gds
+	signoff extract signoff/kosdip_core.toml bandgap divider
+	python3 layout/reduce.py bandgap divider
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) gds reduced
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-test: unit signoff pending
+test: gds unit signoff pending
+
+.PHONY: vref-seeds crossings
+
+SWEEP_OUT ?= build/signoff
+SWEEP_JOBS ?= 2
+
+# vref and tap A in place, outside CI: 30 seeds at tt, then the trip rows' seeds 1 to 5 at the
+# other two corners, with the cell held at 1.60 V (near the trip, not at the corner's cell)
+vref-seeds: $(COSIM) reduced
+	signoff sim sweeps/vref-seeds.toml vref --corner tt --samples 30 --at vbat=1.6 \
+	  --out $(SWEEP_OUT)/vref-seeds -j 2
+	signoff sim sweeps/vref-seeds.toml vref --corner slow_cold,fast_hot --samples 5 --at vbat=1.6 \
+	  --out $(SWEEP_OUT)/vref-seeds-corners -j 2
+
+# each crossing with the benches of the blocks it stresses, outside CI; every case runs even
+# when one before it fails, and the target fails if any did
+CROSSINGS := \
+  ss_cold_low:startup,stab,vref,ramp \
+  ff_hot_low:startup,stab,vref,ramp,vbat_first \
+  tt_high_lowvdd:startup,ramp,vbat_first \
+  tt_low_highvdd:startup,stab,vref,ramp,vbat_first \
+  sf:startup,stab,vref,ramp \
+  fs:startup,stab,vref,ramp \
+  ss_bcs:startup,stab,vref,ramp \
+  ff_wcs:startup,stab,vref,ramp,sleep
+
+crossings: $(COSIM) reduced
+	@status=0; for c in $(CROSSINGS); do corner=$${c%%:*}; benches=$${c#*:}; \
+	  echo "== $$corner: $${benches//,/ }"; \
+	  signoff sim sweeps/crossings.toml $${benches//,/ } --corner $$corner --samples 0 \
+	    --out $(SWEEP_OUT)/crossings-$$corner -j $(SWEEP_JOBS) || status=1; \
+	done; exit $$status
+
+# sleep current at the fast corner over the temperature and cell ranges, outside CI
+.PHONY: sleep-sweep
+sleep-sweep: $(COSIM)
+	signoff sim signoff/kosdip.toml sleep --corner fast_hot --samples 0 \
+	  --at temp=0,27,70 --at vbat=1.45,2.2,2.8 --out build/signoff/sleep-sweep -j 2

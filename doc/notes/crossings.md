@@ -1,0 +1,112 @@
+# Crossings
+
+The locked corners pair slow MOS with the lowest cell, low vdd and slow passives (slow_cold), and
+fast MOS with the highest cell, high vdd and fast passives (fast_hot). The crossings take the
+pairings those two leave out. Each runs once, nominal (no mismatch), outside CI, with the
+benches of the blocks it stresses. `make crossings` runs them all from sweeps/crossings.toml,
+which includes the project's configuration and adds the corners below and the vref bench
+(benches/vref.sp: vref, tap A's ratio and vref/kA 100 ns before the latch edge of a cold sample
+with settle 64).
+
+| crossing | MOS | temp | vdd | cell | res, cap, hbt |
+|---|---|---|---|---|---|
+| ss_cold_low | ss | 0 C | 1.2 V | 1.45 V | typical |
+| ff_hot_low | ff | 70 C | 1.08 V | 1.45 V | bcs |
+| tt_high_lowvdd | tt | 27 C | 1.08 V | 2.8 V | typical |
+| tt_low_highvdd | tt | 27 C | 1.32 V | 1.45 V | typical |
+| sf | sf | 27 C | 1.2 V | 2.2 V | typical |
+| fs | fs | 27 C | 1.2 V | 2.2 V | typical |
+| ss_bcs | ss | 0 C | 1.08 V | 1.45 V | bcs |
+| ff_wcs | ff | 70 C | 1.32 V | 2.8 V | wcs |
+
+slow_cold already puts ss MOS at 0 C and 1.45 V with vdd 1.08 V and wcs passives, so
+ss_cold_low keeps vdd and the passives typical. The ramp bench sets its own cell (1.45 to 2.8 V
+and back), so at each crossing only its MOS, temperature, vdd and passives change.
+
+## Benches chosen
+
+| crossing | benches | why |
+|---|---|---|
+| ss_cold_low | startup, stab, vref, ramp | the slowest MOS at the lowest cell, with typical passives: ibias start-up, bandgap headroom and loop, header drop, comparator and shifters at the low cell |
+| ff_hot_low | startup, stab, vref, ramp, vbat_first | the fastest, leakiest MOS at the lowest cell with low vdd: the bandgap start-up's release, the loop at little headroom, leakage on floating nodes before vdd |
+| tt_high_lowvdd | startup, ramp, vbat_first | the shifters' least overdrive (HV NMOS from 1.08 V against PMOS at 2.8 V), the largest cell edge before vdd, npn VCE at the highest cell |
+| tt_low_highvdd | startup, stab, vref, ramp, vbat_first | vdd within 0.13 V of the cell: shifters and the flag latch, and the references at the low cell |
+| sf, fs | startup, stab, vref, ramp | N against P strength: ratioed shifters, the latch, the Oguey reference and the amplifier |
+| ss_bcs, ff_wcs | startup, stab, vref, ramp (ff_wcs adds sleep) | rhigh and hbt against the MOS: bandgap currents, vref and start-up, and ff_wcs is also the leakiest case at 2.8 V and 70 C |
+
+The charge bench is left out because its row is defined at tt only, and the blocks it sums are
+covered by the benches above.
+
+## Results
+
+Every run is nominal, made by `signoff sim sweeps/crossings.toml BENCHES --corner NAME
+--samples 0` (what `make crossings` runs). The netlist changed while the runs went on, so each
+row says which it used:
+
+- S: every block as schematic.
+- E1: bandgap and divider extracted (capacitance only), each rhigh unit an element of its own.
+- E2: as E1, with the units joined into elements (layout/reduce.py).
+- K: ls_up with its keepers (see the note on ls_up's current while vdd is absent).
+
+stab on the schematic uses `--schematic`. The limits are those of the rows that each figure
+serves (startup_iref and startup_vref 60 us, npn_vce 1.5 V, stability 45 deg, function 0,
+dr1_cap_inside_latch > 0, the dr10_ rows, sleep 1 nA). Every figure below meets its limit, and
+the time-outs are under Failures.
+
+| crossing | netlist | iref_us | vref_us | npn_vce_v | pm_deg | trip_v (vref/kA) | ramp errors | cap to latch (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | S | 12.6 | 27.4 | 0.658 | 63.0 | 1.6001 | 0 | 515.2 |
+| ss_cold_low | E2, K | 12.9 | 37.3 | 0.658 | 56.8 | 1.6001 | 0 | 515.6 |
+| ff_hot_low | E1 | 6.2 | 25.5 | 0.545 | time-out (E2, K: 65.9) | 1.6036 | 0 | 513.7 |
+| tt_high_lowvdd | E1 | 7.1 | 30.2 | 0.673 | not chosen | not chosen | 0 (ngspice directly) | 513.9 |
+| tt_high_lowvdd | E2, K | not rerun | not rerun | not rerun | not chosen | not chosen | 0 | 515.9 |
+| tt_low_highvdd | E2, K | 7.6 | 33.0 | 0.619 | 57.8 | 1.6004 | 0 | 513.4 |
+| sf | E2 | 7.2 | 30.8 | 0.658 | 57.7 (E2, K) | 1.5997 | 0 | 514.1 |
+| fs | E2 | 7.1 | 28.7 | 0.655 | 57.3 (E2, K) | 1.5998 | 0 | 515.0 |
+| ss_bcs | E2 | 12.8 | 30.4 | 0.650 | 62.1 (E2, K) | 1.6021 | 0 | 515.7 |
+| ff_wcs | E2, K | 6.8 | 33.9 | 0.618 | 57.1 | 1.6042 | 0 | 516.5 |
+
+stab on the schematic (S, K) gives 69.7 deg at ff_hot_low, 63.7 at tt_low_highvdd, 63.6 at sf,
+63.4 at fs, 66.7 at ss_bcs and 63.5 at ff_wcs. Both references stay still over the last 50 us
+of the startup bench's 256-cycle sample (drift at most 0.01 uV and 0%) at every crossing.
+ff_wcs's sleep bench (E2, K) gives 0.070 nA (late window 0.070 nA) against the 1 nA row.
+
+The vbat_first bench (cell up 40 us before vdd, no strobe):
+
+| crossing | netlist | on_h pulses | flag once vdd is up | cell after vdd | cell before vdd |
+|---|---|---|---|---|---|
+| ff_hot_low | E1 | 0 | 8 uV | 0.039 nA | 42 nA |
+| tt_high_lowvdd | E1 | 0 | 66 uV | 0.0014 nA | 5900 nA |
+| ff_hot_low | E2, K | 0 | 8 uV | 0.038 nA | 0.040 nA |
+| tt_high_lowvdd | E2, K | 0 | 66 uV | 0.0011 nA | 0.0021 nA |
+| tt_low_highvdd | E2, K | 0 | 7 uV | 0.0007 nA | 0.002 nA |
+
+## Failures
+
+- Without the keepers, the cell draws current through the on shifter's out_hb buffer while vdd
+  is absent, up to 5.9 uA at 2.8 V (tt). The rows asked of the case (no sample, flag 0, sleep
+  current once vdd is up) pass at every crossing. The cause and the change, now in
+  circuits/ls_up.spice, are in the note on ls_up's current while vdd is absent. With the keepers
+  the cell draws at most 0.070 nA before vdd (table above, and 0.0016, 0.0012 and 0.070 nA at
+  tt, slow_cold and fast_hot), and the case stands as the row dr10_novdd_current (1 nA) at those
+  three corners.
+- stab first gave no figure on the extracted core at six crossings. At sf, fs, ss_bcs, ff_wcs
+  and tt_low_highvdd (E2) the operating point after the nodesets was not the transient's, and the
+  bench stopped, as it should. At ff_hot_low (E1) the operating point fell back to a transient
+  one and the run timed out at 10 minutes. On the schematic the same crossings gave 63.4 to
+  69.7 deg, so the loop itself was sound. Once benches/stab.sp set nodesets on the start-up's
+  inner nets as well (the note on stab's operating point on the extracted core), every crossing
+  ran on E2 with K: 56.8 to 65.9 deg, the pm_deg column above (`signoff sim
+  sweeps/crossings.toml stab --corner ff_hot_low,tt_low_highvdd,sf,fs,ss_bcs,ff_wcs,ss_cold_low
+  --samples 0 -j 2`).
+- The ramp at tt_high_lowvdd on E1 timed out inside signoff at 12 minutes. The same deck and
+  cells, run by ngspice directly, took 11.9 CPU-minutes and passed. The ramp at ff_hot_low (E1)
+  took 11.3 minutes. On E2 every ramp took 2.4 to 3.4 minutes, ss_bcs with vdd 1.08 V among
+  them, and tt_high_lowvdd took 2.6 minutes, so the cost most likely came with the unjoined
+  rhigh units (the machine was also more loaded then), not with the crossing.
+
+## Not run
+
+stab and vref at tt_high_lowvdd were not chosen, since the bandgap runs from the switched cell
+and vdd does not reach it, so tt and fast_hot bracket it at 2.8 V. charge was run nowhere, and
+no crossing was run with mismatch.
