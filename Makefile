@@ -1,7 +1,3 @@
-# kosdip: build the sequencer's co-simulation library, run a sample, run the tests and sign-off.
-#   make sample   one sample at the typical corner: the six-strobe ramp bench, transistors
-#   make test     the project's own tests, then `signoff run` on each configuration in signoff/
-#   make lag      the trip bench's ramp lag at tt: trips on the normal ramp and one four times slower
 SHELL := /bin/bash
 COSIM := build/cosim/kosdip_seq_cosim.so
 RTL   := rtl/kosdip_seq.sv rtl/kosdip_seq_cosim.v
@@ -15,9 +11,7 @@ cosim: $(COSIM)
 lint: $(RTL)
 	verilator --lint-only -Wall --top-module kosdip_seq_cosim $(RTL)
 
-# ngspice's vlnggen runs Verilator and builds the library that d_cosim loads (kit and tool
-# notes: one input and one output vector). It can end without an error status when Verilator
-# fails, so the library's presence is checked.
+# vlnggen can end without an error status when Verilator fails, so the library is checked
 $(COSIM): $(RTL)
 	$(MAKE) lint
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -31,7 +25,7 @@ sample: $(COSIM) reduced
 # The trip bench at tt on its own ramp and on one four times slower; the preamplifier's lag is
 # proportional to the rate, so the normal ramp's lag is 4/3 of the difference.
 LAG := build/signoff/lag
-lag: $(COSIM)
+lag: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml trip --corner tt --samples 0 --at ramp_scale=1,0.25 --out $(LAG) -j 2
 	python3 benches/post.py lag $(LAG)/spec/trip/tt_ramp_scale_1.0 $(LAG)/spec/trip/tt_ramp_scale_0.25
 
@@ -47,13 +41,18 @@ reduced: gds
 unit:
 	python3 -m pytest -q tests
 
+# every configuration runs, and the target fails if any did
 signoff: $(COSIM) gds reduced
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	  exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-test: gds unit signoff pending
+# the pending list is printed whatever the sign-off gave
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 .PHONY: vref-seeds crossings
 
@@ -89,6 +88,6 @@ crossings: $(COSIM) reduced
 
 # sleep current at the fast corner over the temperature and cell ranges, outside CI
 .PHONY: sleep-sweep
-sleep-sweep: $(COSIM)
+sleep-sweep: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml sleep --corner fast_hot --samples 0 \
 	  --at temp=0,27,70 --at vbat=1.45,2.2,2.8 --out build/signoff/sleep-sweep -j 2
