@@ -12,4 +12,4 @@ nominal, session's ngspice). The specification's row sits at the last corner of 
 | 70 C | 37.8 pA | 46.0 pA | 70.1 pA |
 
 The current rises 4 to 13 times from 27 to 70 C, as junction leakage does, and
-with the cell by 2 to 6 times from 1.45 to 2.8 V. Every point is under the 100 pA stretch figure.
+with the cell by 2 to 7 times from 1.45 to 2.8 V. Every point is under the 100 pA stretch figure.
