@@ -1,0 +1,139 @@
+Design review
+=============
+
+Each finding of the plan's reviews is listed with the case that broke the plan, its severity,
+the fix (or the reason there is none) and the run that covers it. CI is ``.ci/run`` on a clean
+clone, which runs ``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``.
+A finding whose run is not yet in CI is open, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The flag's capture raced the comparator's reset at every sample, worst at slow_cold and
+       fast_hot.
+     - High
+     - latch from 66.0 to 67.5 cycles, cap from 66.5 to 67.0 strictly inside it. A comparator
+       in reset drives both outputs low, and ls_down writes only the side whose output is high.
+     - Row dr1_cap_inside_latch (ramp bench) and rows function, decide at tt, slow_cold and
+       fast_hot in CI. The logic bench's check in every sample is open (logic_bench).
+   * - DR-2
+     - Hold raised at 1.45 V decided while vref was still rising, so early toggles read as a
+       trip.
+     - High
+     - hold is synchronised, and the settle count runs before the first hold decision. Then
+       one decision is made every second cycle.
+     - Row dr2_first_hold_decision (trip bench) at every corner in CI. The logic bench's hold
+       cases are open (logic_bench).
+   * - DR-3
+     - Reference mismatch was missing from the trip budget (one Nx = 1 against one Nx = 8 gave
+       about 3% sigma of vref).
+     - High
+     - Q1 and Q2 from 4 and 96 unit instances, amplifier inputs 320 um^2, loads 90 um^2, core
+       mirror 144 um^2, divider 10080 um^2 of rhigh.
+     - Rows trip_fall and hysteresis with 5 seeds at every corner in CI. ``make vref-seeds``
+       (30 seeds at tt, recorded in doc/notes/vref-seeds.md).
+   * - DR-4
+     - At slow_cold the bandgap waited for ibias, and its start-up had a dead band in which the
+       amplifier's offset decided the outcome.
+     - High
+     - Settling is budgeted in series. The bandgap's start-up presets the mirror gate and stays
+       on until a copy of the core current is sensed.
+     - Rows startup_iref, startup_vref, startup_vref_still and startup_iref_still with 3 seeds
+       at every corner in CI. The fault startup_sensor must fail startup_iref. ready_h and the
+       fail-safe flag are beyond the specification (architecture, stage 4).
+   * - DR-5
+     - Three level shifters sized for 1.08 V leaked 0.6 to 3 nA at 2.8 V, ff, 70 C, and the
+       sleep bench would have averaged the power-down charge.
+     - High
+     - The master header feeds vbat_sw, and only the on shifter and the headers sit on raw
+       vbat, stacked and long. The sleep bench sets gmin to 1e-15 and averages from 200 us
+       after power-down, checked against a later window.
+     - Row sleep with 3 seeds at fast_hot in CI. ``make sleep-sweep`` over 0 to 70 C and the
+       cell's range (doc/notes/sleep-sweep.md).
+   * - DR-6
+     - The level shifter might not flip at a 2.8 V cell with vdd at 1.08 V.
+     - Medium
+     - Stacked long pull-downs against a weak long latch, buffered outputs.
+     - Row function at slow_cold (vdd 1.08 V, the ramp reaches 2.8 V) in CI, and the crossings
+       at 2.8 V with vdd 1.08 V, sf and fs (``make crossings``, doc/notes/crossings.md).
+   * - DR-7
+     - A low-gain preamplifier passed the latch's 5 to 7 mV offset to the tap almost whole.
+     - High
+     - Preamplifier gain at least 20 with positive-feedback loads, 40 um^2 inputs.
+     - Rows trip_fall and hysteresis with seeds in CI. The model's clocked offset is open
+       (model).
+   * - DR-8
+     - The model took its inputs at the corner's cell voltage, not at the trip.
+     - Medium
+     - The model's block simulations run at the predicted trip.
+     - Open: model_trip, not built.
+   * - DR-9
+     - Hold-mode ramps in trip, decide and model came to about 290 CPU-minutes.
+     - High
+     - Superseded by DR-12.
+     - ``.ci/run`` prints its wall and CPU time and fails past 180 CPU-minutes.
+   * - DR-10
+     - A strobe shorter than a clock was lost, a strobe during busy or a mid-sample reset was
+       undefined, and a cell rising before vdd woke the shifters at random.
+     - Medium
+     - Pulse catcher cleared by busy, strobes during busy ignored, reset released
+       synchronously, shifters with a defined state when the cell comes first.
+     - Rows dr10_no_sample, dr10_flag_low, dr10_sleep and dr10_novdd_current (vbat_first bench)
+       at every corner in CI. The case first showed 0.9 to 9.8 uA drawn while vdd was absent,
+       fixed by keepers in ls_up (doc/notes/ls-up-vbat-first-current.md). The logic bench's
+       cases are open (logic_bench).
+   * - DR-11
+     - 10 mV at the cell is 3 mV at the tap, and a reference still 1 mV off used a third of it.
+     - High
+     - vref within 0.3 mV at the decision. The decide bench prints the hold-mode trips beside
+       its cold samples.
+     - Rows decide and decide_time with 3 seeds at every corner in CI.
+   * - DR-12
+     - Hold-mode benches at 17 s a settle and 2.6 s a decision overran CI on a 2-core machine.
+     - High
+     - Budgets are counted in settles and decisions: a predicted trip, then windows of about
+       +-15 mV at 1 mV a decision.
+     - Each bench's run time in CI's log, and the CPU-minutes line of ``.ci/run``.
+   * - DR-13
+     - Run 1 of the trip bench at 1.60 V set the flag on half the seeds and read tap B as tap A.
+     - High
+     - Run 1 holds at 1.80 V and reads both taps before the first latch edge.
+     - Row trip_fall at every corner with 5 seeds in CI (a missed window fails the run).
+   * - DR-14
+     - Probed inner nodes lose their names once the core is extracted.
+     - Medium
+     - tap_a and tap_b are divider ports. Every node a bench probes is a port or is labelled
+       on metal.
+     - Rows startup_iref, startup_vref, npn_vce, stability and trip_fall on the extracted core
+       in CI (a bench that finds no vector fails).
+   * - DR-15
+     - A preset flag of 1 was lost at the start of a cold sample with the chip in reset.
+     - Medium
+     - The decide bench releases the flag latch's reset from time 0.
+     - Row decide at every corner with seeds in CI (its rise_below case fails if the preset is
+       lost).
+   * - DR-16
+     - The reference's mismatch line (1.06%) was below the first cut's 2.3% over five seeds.
+     - Medium
+     - The budget uses the measured figures. A 30-seed record of vref decides whether the
+       bandgap's matching must improve before the core is drawn.
+     - ``make vref-seeds`` (doc/notes/vref-seeds.md) and row trip_fall with 5 seeds in CI.
+   * - C1
+     - The start-up bench could take a drifting reference as final.
+     - Medium
+     - The bench runs 256 cycles, takes final values just before latch and prints the drift
+       over the last 50 us.
+     - Rows startup_vref_still and startup_iref_still at every corner with 3 seeds in CI.
+   * - C2
+     - Block simulations for the model drew other mismatch values than the whole circuit.
+     - Medium
+     - Every model input comes from the whole kosdip_afe netlist with the trip bench's
+       instances, order and seed.
+     - Open: model_trip, not built.
