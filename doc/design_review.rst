@@ -100,7 +100,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - High
      - Budgets are counted in settles and decisions: a predicted trip, then windows of about
        +-15 mV at 1 mV a decision.
-     - Each bench's run time in CI's log, and the CPU-minutes line of ``.ci/run``.
+     - ``.ci/run`` on a clean clone: trip 147 to 165 s and decide 189 to 212 s a run, so one
+       decide run was 2 s over its 3.5-minute budget under CI's full load; the whole CI 18
+       minutes and 125 CPU-minutes (limit 180).
    * - DR-13
      - Run 1 of the trip bench at 1.60 V set the flag on half the seeds and read tap B as tap A.
      - High

@@ -1,15 +1,15 @@
 # kosdip
 
 kosdip is a battery discharge monitor hard macro for an IHP SG13G2 medical patch chip. It runs
-from a thin-film lithium cell (1.45 to 2.8 V) and is a sampled, power-gated monitor: every analog
-block is off between strobes. A strobe wakes it; the front end settles from cold for a pin-set
-count of 1 MHz cycles; a clocked comparator decides the cell against a falling trip of 1.60 V
-with hysteresis; the flag is stored in a 1.2 V latch that holds it through sleep, and everything
-powers down. Between samples it should draw under 1 nA from the cell.
+from a thin-film lithium cell (1.45 to 2.8 V) and is a sampled, power-gated monitor, so every
+analog block is off between strobes. A strobe wakes it, and the front end settles from cold for
+a pin-set count of 1 MHz cycles. A clocked comparator then decides the cell against a falling
+trip of 1.60 V with hysteresis, and the flag is stored in a 1.2 V latch that holds it through
+sleep. Between samples the monitor draws well under 1 nA from the cell.
 
-This is the first cut (stage 1 of the architecture): every block as transistors, the sequencer
-running inside ngspice, a bench for every row. Corners, mismatch, the drawn core and the error
-model are later stages; what is not met or not built is listed in `signoff/pending`.
+Every block is a transistor-level subcircuit, and the sequencer runs inside ngspice. The
+bandgap and the divider are drawn, and every whole-circuit bench simulates them extracted. What
+is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,85 +38,117 @@ model are later stages; what is not met or not built is listed in `signoff/pendi
 
 ## Blocks and ports
 
-One block a file in `circuits/`, a hand-written SPICE subcircuit with the reason for each size
-beside the device. `circuits/kosdip_afe.spice` wires them (instances and estimated wire loads
-only). All battery-domain devices are sg13_hv MOS, npn13G2 and rhigh; lv MOS only on vdd.
+Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason for each size
+beside the device. `circuits/kosdip_afe.spice` wires them, with estimated loads on the wires
+between blocks. Battery-domain devices are sg13_hv MOS, npn13G2 and rhigh, and lv MOS sit only
+on vdd.
 
 | cell | ports | job |
 |---|---|---|
-| vswitch | vbat vss on_h on_hb vbat_sw | master header: two stacked sg13_hv PMOS make the switched rail; an NMOS holds it at 0 when off |
-| ibias | vbat_sw vss on_h pbias | Oguey-style resistorless current reference with start-up; pbias sets 200 nA in a unit PMOS (w=4u l=8u) |
-| bandgap | vbat_sw vss on_h on_hb pbias vref ng_amp ng | sub-1 V Banba reference with resistive subdivision, 4 : 96 unit npn13G2, own start-up; vref about 0.50 V. The loop closes in kosdip_afe (ng_amp joined to ng), so the stab bench can break it |
-| divider | vbat vss on_hb sel_h sel_hb vtap | 2.3 Mohm rhigh string behind its own PMOS header; tap A (vref/1.60) or, with the stored flag, tap B (vref/1.68) |
-| comparator | vbat_sw vss on_h pbias inp inn latch_h outp outn | PMOS-input preamplifier with positive-feedback loads (gain about 27) into a StrongARM latch; outp high means the cell is low; both outputs 0 in reset |
-| ls_up | vdd vsup vss in out_h out_hb | cross-coupled level shifter, 1.2 V to vsup, buffered outputs, wakes with out_h = 0 when vsup comes before vdd; three copies (on on vbat, sel and latch on vbat_sw) |
-| ls_down | vdd vss rst_n cap inp_h inn_h flag flag_b | 1.2 V flag latch written only while cap = 1 and only on the side whose comparator output is high; rst_n clears it |
+| vswitch | vbat vss on_h on_hb vbat_sw | master header: two stacked sg13_hv PMOS make the switched rail, and an NMOS holds it at 0 when off |
+| ibias | vbat_sw vss on_h on_hb pbias | Oguey-style resistorless current reference with start-up; pbias sets 200 nA in a unit PMOS (w=4u l=8u) |
+| bandgap | vbat_sw vss on_h on_hb pbias vref ng_amp ng | sub-1 V Banba reference with resistive subdivision, 4 : 96 unit npn13G2, own start-up, vref about 0.50 V; the loop closes in kosdip_afe (ng_amp joined to ng), so the stab bench can open it |
+| divider | vbat vss on_hb sel_h sel_hb vtap tap_a tap_b | 2.3 Mohm string of 336 rhigh units behind its own PMOS header; tap A (vref/1.60) or, with the stored flag, tap B (vref/1.68) |
+| comparator | vbat_sw vss on_h on_hb pbias inp inn latch_h outp outn | PMOS-input preamplifier with positive-feedback loads (gain about 27) into a StrongARM latch; outp high means the cell is low, and both outputs are 0 in reset |
+| ls_up | vdd vsup vss in out_h out_hb | cross-coupled level shifter from 1.2 V to vsup with buffered outputs and keepers, so out_h is 0 when vsup comes before vdd; three copies (on on vbat, sel and latch on vbat_sw) |
+| ls_down | vdd vss rst_n cap inp_h inn_h flag flag_b | 1.2 V flag latch, written only while cap is high and only on the side whose comparator output is high; rst_n clears it |
 
 The sequencer `rtl/kosdip_seq.sv` (inputs clk, rst_n, strobe, hold, settle[7:0], flag; outputs
-on, sel, latch, cap, busy) runs in the benches through ngspice's d_cosim, compiled by Verilator
-(`make cosim`, through the wrapper `rtl/kosdip_seq_cosim.v` with one input and one output vector).
+on, sel, latch, cap, busy) runs in the benches through ngspice's d_cosim. Verilator compiles it
+through the wrapper `rtl/kosdip_seq_cosim.v`, which has one input and one output vector.
 
-## Results (first cut)
+## Drawn core
 
-Every figure below is from the schematic (nothing is drawn yet). The table is CI's `signoff run`
-of `signoff/kosdip.toml` on a clean clone (ngspice as CI runs it), at the corners tt (27 C,
-vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd 1.08 V, cell 1.45 V) and fast_hot (ff, 70 C,
-vdd 1.32 V, cell 2.8 V), with fixed-seed mismatch where the row asks for samples; the worst
-value and where it fell. A bench that sets the cell itself (ramp) says so.
+`layout/core.py` draws the bandgap and the divider with the kit's PCells and its fixed npn13G2
+cell (`make gds`). Q1's four units sit at the centre of the 96 Q2 units inside a ring of 44
+dummies. The divider's three segments are mirrored about the tap column, and the bandgap's R1,
+R2 and R4 units are spread across two rows with end dummies. Both cells pass the kit's KLayout
+DRC deck and match their schematics in LVS. For the whole-circuit benches the extraction is
+reduced by `layout/reduce.py` (`make reduced`): its series rhigh units are joined into
+elements, because 550 separate units made each bench six times slower. The analog
+configuration `signoff/kosdip_core.toml` judges the core on signoff's own extraction.
 
-| row | limit | worst | where | bench |
-|---|---|---|---|---|
-| function_tt, function: toggle errors, six strobes on a ramp 1.45 -> 2.80 -> 1.45 V | 0 | 0 | every corner | ramp |
-| dr1_cap_inside_latch: cap's fall before latch_h's fall (design review DR-1) | > 0 ns | 513.9 ns | tt | ramp |
-| charge per sample, 3 seeds | 0.5 nC | 0.239 nC | tt | charge |
-| sleep: cell current between samples, 3 seeds | 1 nA (stretch 0.1 nA) | 0.0863 nA | fast_hot | sleep |
-| startup_iref: current reference within 2% of final, from the strobe | 60 us | 14.0 us | slow_cold, seed 2 | startup |
-| startup_vref: bandgap within 1 mV of final, from the strobe | 60 us | 41.2 us | fast_hot, seed 2 | startup |
-| npn_vce: largest npn13G2 collector-emitter voltage over a sample | 1.5 V | 0.666 V | slow_cold | startup |
-| stability: bandgap loop phase margin | 45 deg | 59.7 deg | slow_cold (tt 63.5, fast_hot 69.5) | stab |
-| startup_vref_still, startup_iref_still: drift over the last 50 us of a 256-cycle sample (second plan review, case 1) | 0.1 mV, 0.2% | 0 (below the table's 0.1 uV step) | every corner and seed | startup |
+![divider](doc/layout_divider.png)
+![bandgap](doc/layout_bandgap.png)
 
-The hold-mode benches, trip (falling and rising trips, hysteresis, DR-2's first decision) and
-decide (cold samples 10 mV beyond each threshold, strobe to flag), are too long for CI for now
-(by estimate 35 to 50 minutes a run on CI's ngspice, from a measured 13-minute coarse
-pass, and 30 runs): they are in `sweeps/kosdip-hold.toml`, run by
-`make hold`, and their rows stand in `signoff/pending`.
-At tt, nominal (`make hold`, the session's ngspice, schematic): falling trip 1.5993 V, rising
-trip 1.6812 V, hysteresis 81.8 mV, first hold decision 67.5 us after hold rises (DR-2); decide:
-0 wrong flags in the four cold samples 10 mV beyond each threshold, strobe to flag 67.98 us at
-the worst strobe phase (limit 70 us).
+## Results
 
-The error model, the sequencer's own bench, reset test and flow, the drawn core and the planted
-faults are not built yet; `signoff/pending` lists them.
+The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
+clean clone (`.ci/run`, the session's ngspice 45, 18 min wall and 125 CPU-minutes on 8 cores).
+In the whole-circuit benches the bandgap and the divider are the extracted layout (capacitance
+only, rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with
+estimated wire loads. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd
+1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V, passives bcs).
+A row with samples runs fixed-seed mismatch. The trip, decide, ramp and vbat_first benches set
+the cell themselves.
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5745 to 1.6122 | 1.5764 to 1.6147 | 1.5779 to 1.6163 | trip |
+| trip_fall_50mv (stretch), 5 seeds | 1.55 to 1.65 V | met | met | met | trip |
+| hysteresis, 5 seeds | 40 to 120 mV | 80.3 to 83.5 | 80.9 to 83.6 | 80.5 to 83.2 | trip |
+| decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
+| decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
+| charge, 3 seeds | 0.5 nC | 0.242 | | | charge |
+| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0704 | sleep |
+| function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
+| startup_iref, 3 seeds | 60 us | 7.6 | 14.9 | 7.2 | startup |
+| startup_vref, 3 seeds | 60 us | 31.0 | 45.4 | 34.6 | startup |
+| startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0 | startup |
+| npn_vce | 1.5 V | 0.656 | 0.666 | 0.585 | startup |
+| stability: phase margin | 45 deg | 57.5 | 52.3 | 65.7 | stab |
+| dr1_cap_inside_latch | > 0 ns | 515.6 | 518.5 | 514.1 | ramp |
+| dr2_first_hold_decision | 64 us | 67.49 | 67.49 | 67.49 | trip |
+| dr10_no_sample: on_h pulses, cell before vdd | 0 | 0 | 0 | 0 | vbat_first |
+| dr10_flag_low | 0.3 V | 0.02 mV | 0.08 mV | 0.01 mV | vbat_first |
+| dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0012 | 0.070 | vbat_first |
+| core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5699 to 1.6235 over the three corners | | | core |
+
+The worst of each row is shown, or the range where the row has samples. At the nominal sample
+the trip bench reads a falling trip of 1.5992, 1.6020 and 1.6030 V and a rising trip of 1.6816,
+1.6845 and 1.6851 V at tt, slow_cold and fast_hot, within 1.7 mV of the trips predicted from
+vref and the two tap ratios. Both drawn cells pass DRC and LVS, and both planted faults are
+caught: the start-up fault (an ibias sensor drawn at l 2u) fails startup_iref with 131 us at
+slow_cold, and the layout fault (tap_a drawn one unit up the string) fails LVS.
+
+The model, the sequencer's own bench, its reset test and its flow are not built yet. Their rows
+are listed in `signoff/pending`.
+
+Records outside CI, each in a note in `doc/notes/`: vref over 30 seeds at tt (`make
+vref-seeds`, sigma 1.71% on the schematic), the crossings of the specification's ranges (`make
+crossings`), the sleep current over temperature and the cell's range (`make sleep-sweep`) and
+the trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt).
 
 ## Use
 
 Tools this project needs, as installed on the machine: ngspice 45 with d_cosim, Verilator, the
-kit IHP SG13G2 under `PDK_ROOT`, Python 3 with pytest, and **`signoff`**, the project's
-sign-off command (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means every failure is on the pending list.
+kit IHP SG13G2 under `PDK_ROOT`, a Python with the klayout module in `PYTHON_EXE`, Python 3 with
+pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
-One sample at the typical corner (the six-strobe ramp, whole circuit on transistors):
+One sample at the typical corner (the six-strobe ramp, the whole circuit on transistors, the
+core extracted):
 
     make sample
 
-The tests (the project's own tests, then `signoff run` on each configuration in `signoff/`,
-then the pending list); this is what CI runs, through `.ci/run` (about 13 minutes on 8 cores):
+The tests: the project's own tests, then `signoff run` on each configuration in `signoff/`,
+then the pending list. This is what CI runs through `.ci/run`.
 
     make test
 
-The hold-mode trip and decide benches at tt, outside CI: `make hold`.
-
-While designing, one bench at one corner: `signoff sim signoff/kosdip.toml BENCH --corner tt`.
+While designing, one bench at one corner:
+`signoff sim signoff/kosdip.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the repository
 
 - `circuits/`: the leaf blocks and `kosdip_afe.spice`.
 - `rtl/`: the sequencer and its d_cosim wrapper.
-- `benches/`: one ngspice deck a bench; `benches/include/` holds the pieces the decks share (the
-  sequencer instance, the hold-mode trip search, the one-sample set-up); `benches/measure.py`
-  and `benches/post.py` turn each run's table into figures.
-- `signoff/`: the locked limits (a copy, never edited), the configuration and `pending`.
-- `sweeps/`: configurations that CI does not run (the hold-mode benches, for now).
-- `tests/`: tests of the benches' own measurements.
-- `docs/`: the design-review table and `docs/notes/`, one note a design failure.
+- `benches/`: one ngspice deck a bench, with `benches/include/` for the pieces the decks share;
+  `benches/measure.py` and `benches/post.py` turn each run's table into figures.
+- `layout/`: the drawn core (`core.py`), its reduction for simulation (`reduce.py`) and the
+  layout plots (`plot.py`, which generates `doc/layout_*.png`).
+- `signoff/`: the locked limits (a copy, never edited), the two configurations and `pending`.
+- `sweeps/`: configurations that CI does not run (crossings, vref seeds).
+- `tests/`: tests of the benches' measurements, and the planted faults in `tests/faults/`.
+- `doc/`: the design review table (`design_review.rst`) and `doc/notes/`, one note a design
+  failure or record.
