@@ -1,11 +1,14 @@
 * core: drawn bandgap and divider alone, extracted, pbias from a 200 nA bench current into a unit PMOS diode; trip_v = vref/kA
-* The cell at 1.60 V through 100 ohm, the monitor on at 2 us with 20 ns edges, tap A selected.
+* cell at 1.60 V through 100 ohm, enables through 2 kohm with 20 ns edges, tap A selected
 Vcell cell 0 pwl(0 0 1u 1.6)
 Rcell cell vbat 100
-Von on_h 0 pwl(0 0 2u 0 2.02u 1.6)
-Voff on_hb 0 pwl(0 0 1u 1.6 2u 1.6 2.02u 0)
+Von on_s 0 pwl(0 0 2u 0 2.02u 1.6)
+Ron on_s on_h 2k
+Voff off_s 0 pwl(0 0 1u 1.6 2u 1.6 2.02u 0)
+Roff off_s on_hb 2k
 Vsel sel_h 0 0
-Vselb sel_hb 0 pwl(0 0 1u 1.6)
+Vselb selb_s 0 pwl(0 0 1u 1.6)
+Rselb selb_s sel_hb 2k
 Ipb pbias 0 200n
 Xdiode pbias pbias vbat vbat sg13_hv_pmos w=4u l=8u
 Xbg vbat 0 on_h on_hb pbias vref ng ng bandgap
