@@ -39,6 +39,7 @@ reduced: gds
 	python3 layout/reduce.py bandgap divider
 
 unit:
+	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
 # every configuration runs, and the target fails if any did
