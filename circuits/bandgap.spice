@@ -124,7 +124,7 @@ XR2AB_m3 r2ab_26 r2ab_39 vss rhigh w=1u l=495.416u
 XR2AB_m4 r2ab_39 vss vss rhigh w=1u l=495.416u
 
 * r2, q2 side
-XR2BA_m1 nb r2ba_8 vss rhigh w=1u l=304.826u
+XR2BA_m1 nb r2ba_8 vss rhigh w=1u l=304.826u ; same units as the q1 side, so the taps match
 XR2BA_m2 r2ba_8 r2ba_16 vss rhigh w=1u l=304.826u
 XR2BA_m3 r2ba_16 tb vss rhigh w=1u l=304.826u
 XR2BB_m1 tb r2bb_13 vss rhigh w=1u l=495.416u
@@ -161,7 +161,7 @@ XRL sx sxl vss rhigh w=0.5u l=700u ; 2 Mohm: releases at about 0.7 of the branch
 XML sxl sy sxe vss sg13_hv_nmos w=1u l=1u ; sense load on only while sy is high, so nothing flows after release
 XMEN sxe on_h vss vss sg13_hv_nmos w=1u l=1u
 XIP sy sx vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=10u ; weak pmos: threshold near the nmos vth
-XIN sy sx vss vss sg13_hv_nmos w=2u l=1u
+XIN sy sx vss vss sg13_hv_nmos w=2u l=1u ; strong nmos against the weak XIP
 XCSX sx vss cap_cmim w=7u l=7u ; 75 fF holds sx low while the rail rises
 XCSY sy vbat_sw cap_cmim w=10u l=10u ; 150 fF pulls sy up with the rail
 XINJ1 na sx vbat_sw vbat_sw sg13_hv_pmos w=1u l=10u ; na peaks near 0.66 V at every corner

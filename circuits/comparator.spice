@@ -17,7 +17,7 @@ XL1 p ap lt vss sg13_hv_nmos w=2u l=1u ; small for charge and kickback; its offs
 XL2 q an lt vss sg13_hv_nmos w=2u l=1u
 XL3 x y p vss sg13_hv_nmos w=0.5u l=0.5u ; decides in under 20 ns of the 200 ns it has
 XL4 y x q vss sg13_hv_nmos w=0.5u l=0.5u
-XL5 x y vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=0.5u
+XL5 x y vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=0.5u ; as small as the nmos pair: less charge a decision
 XL6 y x vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=0.5u
 XR1 x latch_h vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=2u ; weak reset, still 30 ns
 XR2 y latch_h vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=2u
@@ -26,7 +26,7 @@ XR4 q latch_h vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=2u
 
 * outputs, both low in reset
 XOP1 outp x vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=0.5u ; one hv gate and 20 fF in a few ns
-XON1 outp x vss vss sg13_hv_nmos w=0.5u l=0.5u
+XON1 outp x vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds outp at 0 in reset
 XOP2 outn y vbat_sw vbat_sw sg13_hv_pmos w=0.5u l=0.5u
 XON2 outn y vss vss sg13_hv_nmos w=0.5u l=0.5u
 

@@ -35,7 +35,7 @@ XMC pbias g c vss sg13_hv_nmos w=4u l=2u ; cascode holds M4's drain, line sensit
 * start-up
 * k = 0 injects; a half-unit copy of the reference current sets k, and nothing flows once set
 XPS k  pbias vbat_sw vbat_sw sg13_hv_pmos w=2u l=8u ; sensor, half unit
-XPK kb k vbat_sw vbat_sw sg13_hv_pmos w=1u l=1u
+XPK kb k vbat_sw vbat_sw sg13_hv_pmos w=1u l=1u ; minimum logic inverter, rail to rail so no static current
 XNK kb k vss vss sg13_hv_nmos w=1u l=1u
 XNI pbias kb vss vss sg13_hv_nmos w=1u l=2u ; l 2u limits the kick to about 12 uA at ff 2.8 V
 XCK vss k vss vss sg13_hv_nmos w=6u l=6u ; about 0.1 pF holds k low while the rail rises

@@ -11,8 +11,13 @@ decays slowly. The block's ports carry no signal that is high while it is off: o
 and an NMOS pull-down needs a gate at a raw-vbat high level (on_hb).
 
 Change: the comparator now has on_hb as a port and seven off clamps (sg13_hv_nmos w 0.5u l 2u,
-gate on_hb) on tail, ap, an, x, y, outp and outn, as ibias has on its diode gates, so every
-inner node is tied to vss while the monitor is off. They are off while it is on.
+gate on_hb) on tail, ap, an, x, y, outp and outn, as ibias has on its diode gates, so those
+nodes are tied to vss while the monitor is off. They are off while it is on. The latch's inner
+stack nodes p, q and lt are not clamped; they are small and sit between devices that are off.
+Their decay was not measured again.
 
 Run: `signoff sim signoff/kosdip.toml ramp trip --corner tt` (schematic comparator, extracted
 core), then every row of CI's run at the three corners.
+
+Result: at tt the ramp gives 0 toggle errors and the trip bench 1.5992 V falling and 1.6816 V
+rising, as before the clamps; CI met every comparator row at the three corners.

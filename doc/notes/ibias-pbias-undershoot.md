@@ -15,6 +15,7 @@
 - Result: pbias, x, c within 45 mV of vss at every corner; start-up and settling unchanged.
   The NMOS diode gates g, h and the start-up node k still fell only in subthreshold (0.05 to
   0.27 V 0.93 ms after on fell). ibias now has an on_hb port and three off clamps (NMOS w 1u l 2u,
-  gate on_hb) on g, h and k, so every inner node is tied to vss while off. The ramp bench at tt
+  gate on_hb) on g, h and k, which tie them to vss while off (by construction; their decay was not
+  measured again). The ramp bench at tt
   (six samples 100 us apart, `signoff sim signoff/kosdip.toml ramp --corner tt`, schematic) still
   gives 0 toggle errors.
