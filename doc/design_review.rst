@@ -100,9 +100,10 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - High
      - Budgets are counted in settles and decisions: a predicted trip, then windows of about
        +-15 mV at 1 mV a decision.
-     - ``.ci/run`` on a clean clone: trip 147 to 165 s and decide 189 to 212 s a run, so one
-       decide run was 2 s over its 3.5-minute budget under CI's full load; the whole CI 18
-       minutes and 125 CPU-minutes (limit 180).
+     - ``.ci/run`` on a clean clone, twice on the same benches: trip 147 to 165 s and decide
+       189 to 212 s a run (18 minutes, 125 CPU-minutes), then trip 158 to 253 s and decide 214
+       to 254 s (23 minutes, 156 CPU-minutes; limit 180). Under CI's full load decide misses
+       its 3.5-minute budget a run; the whole CI stays inside its limits.
    * - DR-13
      - Run 1 of the trip bench at 1.60 V set the flag on half the seeds and read tap B as tap A.
      - High

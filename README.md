@@ -74,7 +74,8 @@ configuration `signoff/kosdip_core.toml` judges the core on signoff's own extrac
 ## Results
 
 The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone (`.ci/run`, the session's ngspice 45, 18 min wall and 125 CPU-minutes on 8 cores).
+clean clone (`.ci/run`, the session's ngspice 45, 23 min wall and 156 CPU-minutes on 8 cores;
+an earlier run of the same benches gave the same figures in 18 min and 125 CPU-minutes).
 In the whole-circuit benches the bandgap and the divider are the extracted layout (capacitance
 only, rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with
 estimated wire loads. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd
