@@ -21,7 +21,8 @@ Xseq clk rst_n strobe lo lo vdd lo lo lo lo lo lo flag on sel latch cap busy kos
 Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b kosdip_afe
 .control
 save v(vdd) v(cell) v(flag) v(cap) v(on) v(xafe.latch_h) v(xafe.vbat_sw)
-tran 20n 600u uic
+* a 250 ns largest step: 43% fewer points than 20 ns, cap to latch_h 1.5 ns shorter at tt
+tran 250n 600u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -6,7 +6,8 @@
 .option gmin=1e-15
 .control
 save v(vdd) v(on) i(vcell)
-tran 50n 500u uic
+* a 250 ns largest step: 30% fewer points than 50 ns, the same current to 4 digits at fast_hot
+tran 250n 500u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

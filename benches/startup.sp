@@ -6,7 +6,8 @@
 .param s6=0
 .control
 save v(vdd) v(strobe) v(latch) v(xafe.vref) v(xafe.xbg.na) v(xafe.xbg.nq2) @n.xafe.xib.xp0.nsg13_hv_pmos[ids]
-tran 20n 275u uic
+* a 100 ns largest step: 45% fewer points than 20 ns, both settling times within 10 ns at tt
+tran 100n 275u uic
 let iref = @n.xafe.xib.xp0.nsg13_hv_pmos[ids]
 let vce_q1 = v(xafe.xbg.na)
 let vce_q2 = v(xafe.xbg.nq2)

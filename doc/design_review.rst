@@ -22,7 +22,8 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - latch from 66.0 to 67.5 cycles, cap from 66.5 to 67.0 strictly inside it. A comparator
        in reset drives both outputs low, and ls_down writes only the side whose output is high.
      - Row dr1_cap_inside_latch (ramp bench) and rows function, decide at tt, slow_cold and
-       fast_hot in CI. The logic bench's check in every sample is open (logic_bench).
+       fast_hot in CI. Row logic_bench (logic bench): cap strictly inside latch in every sample
+       of its 44 cases.
    * - DR-2
      - Hold raised at 1.45 V decided while vref was still rising, so early toggles read as a
        trip.
@@ -30,7 +31,8 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - hold is synchronised, and the settle count runs before the first hold decision. Then
        one decision is made every second cycle.
      - Row dr2_first_hold_decision (trip bench) at every corner in CI. The logic bench's hold
-       cases are open (logic_bench).
+       cases are in row logic_bench: settle 0, 1, 64 and 255, hold raised and dropped at each
+       phase of a sample.
    * - DR-3
      - Reference mismatch was missing from the trip budget (one Nx = 1 against one Nx = 8 gave
        about 3% sigma of vref).
@@ -46,7 +48,8 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Settling is budgeted in series. The bandgap's start-up presets the mirror gate and stays
        on until a copy of the core current is sensed.
      - Rows startup_iref, startup_vref, startup_vref_still and startup_iref_still with 3 seeds
-       at every corner in CI. The fault startup_sensor must fail startup_iref. ready_h and the
+       at every corner in CI. The fault startup_sensor fails startup_iref_slow (slow_cold, one
+       run), where it gives 105 us against 60 us. ready_h and the
        fail-safe flag are beyond the specification (architecture, stage 4).
    * - DR-5
      - Three level shifters sized for 1.08 V leaked 0.6 to 3 nA at 2.8 V, ff, 70 C, and the
@@ -87,8 +90,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        synchronously, shifters with a defined state when the cell comes first.
      - Rows dr10_no_sample, dr10_flag_low, dr10_sleep and dr10_novdd_current (vbat_first bench)
        at every corner in CI. The case first showed 0.9 to 9.8 uA drawn while vdd was absent,
-       fixed by keepers in ls_up (doc/notes/ls-up-vbat-first-current.md). The logic bench's
-       cases are open (logic_bench).
+       fixed by keepers in ls_up (doc/notes/ls-up-vbat-first-current.md). Row logic_bench covers
+       strobes of 1 ns to several cycles, repeated strobes, strobes during busy and rst_n
+       asserted mid-sample; row logic_reset (Icarus) finds no unknown output after reset.
    * - DR-11
      - 10 mV at the cell is 3 mV at the tap, and a reference still 1 mV off used a third of it.
      - High

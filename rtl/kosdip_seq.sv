@@ -80,8 +80,9 @@ module kosdip_seq (
     else        dec_half <= dec_a;
 
   // hysteresis tap
-  // sel moves only at a rising edge, after latch has fallen, so the tap never changes under a
-  // deciding latch
+  // sel takes the new flag at the rising edge that ends cap. latch is still high then, but the
+  // decision has been made and written, and the tap has a whole cycle before the next hold
+  // decision.
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) sel <= 1'b0;
     else        sel <= on & flag;
