@@ -3,7 +3,7 @@ COSIM := build/cosim/kosdip_seq_cosim.so
 RTL   := rtl/kosdip_seq.sv rtl/kosdip_seq_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint sample test unit signoff pending lag gds reduced
+.PHONY: all cosim lint sample test unit signoff pending lag gds reduced plots
 all: cosim
 
 cosim: $(COSIM)
@@ -46,6 +46,12 @@ unit:
 signoff: $(COSIM) gds reduced
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
 	  exit $$status
+
+# the datasheet's plots, from the folders of the last `signoff run signoff/kosdip.toml`
+RUN ?= build/signoff/kosdip
+plots:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots.py $(RUN)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
@@ -92,3 +98,41 @@ crossings: $(COSIM) reduced
 sleep-sweep: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml sleep --corner fast_hot --samples 0 \
 	  --at temp=0,27,70 --at vbat=1.45,2.2,2.8 --out build/signoff/sleep-sweep -j 2
+
+# the sequencer on its own: self-checking bench, reset test, stock flow
+.PHONY: logic reset flow
+logic:
+	@out=$${SIGNOFF_DIR:-build/logic}; mkdir -p $$out && rm -f $$out/logic.vvp $$out/logic.log && \
+	  iverilog -g2012 -Wall -Wno-timescale -o $$out/logic.vvp -s kosdip_seq_tb rtl/kosdip_seq.sv \
+	    rtl/tb/kosdip_afe_model.sv rtl/tb/kosdip_seq_tb.sv && \
+	  vvp -n $$out/logic.vvp > $$out/logic.log; status=$$?; cat $$out/logic.log 2>/dev/null; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $$out/logic.log
+
+reset:
+	@out=$${SIGNOFF_DIR:-build/reset}; mkdir -p $$out && rm -f $$out/reset.vvp $$out/reset.log && \
+	  iverilog -g2012 -Wall -Wno-timescale -o $$out/reset.vvp -s kosdip_seq_reset_tb \
+	    rtl/kosdip_seq.sv rtl/tb/kosdip_seq_reset_tb.sv && \
+	  vvp -n $$out/reset.vvp > $$out/reset.log; status=$$?; cat $$out/reset.log 2>/dev/null; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $$out/reset.log
+
+flow:
+	python3 flow/flow.py
+
+# the error model's records outside CI: a year of hourly samples at each corner, the
+# wrong-decision chance against distance, and the model deck's draws beside the trip bench's
+.PHONY: model-records model-draws
+MODEL_OUT ?= build/signoff/model-records
+model-records: $(COSIM) reduced
+	signoff sim signoff/kosdip.toml charge sleep --corner tt,slow_cold,fast_hot --samples 0 \
+	  --out $(MODEL_OUT)/year -j 2
+	signoff sim signoff/kosdip.toml model --corner tt,slow_cold,fast_hot --samples 3 \
+	  --out $(MODEL_OUT)/model -j 3
+	python3 -m model.records year $(MODEL_OUT)/year
+	python3 -m model.records curve $(MODEL_OUT)/model
+
+model-draws: $(COSIM) reduced
+	signoff sim sweeps/model-draws.toml draws --corner tt,slow_cold,fast_hot --samples 3 \
+	  --out $(MODEL_OUT)/draws -j 3
+	signoff sim signoff/kosdip.toml trip --corner tt,slow_cold,fast_hot --samples 3 \
+	  --out $(MODEL_OUT)/trip -j 3
+	python3 -m model.draws compare $(MODEL_OUT)/draws $(MODEL_OUT)/trip
