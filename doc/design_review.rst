@@ -70,13 +70,16 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - A low-gain preamplifier passed the latch's 5 to 7 mV offset to the tap almost whole.
      - High
      - Preamplifier gain at least 20 with positive-feedback loads, 40 um^2 inputs.
-     - Rows trip_fall and hysteresis with seeds in CI. The model's clocked offset is open
-       (model).
+     - Rows trip_fall and hysteresis with seeds in CI. The model bench searches the clocked
+       offset in place: -0.06 mV at tt without mismatch (row model_offset_tt, at most 1.7 mV),
+       -0.41 to 1.30 mV over the nine seeded runs.
    * - DR-8
      - The model took its inputs at the corner's cell voltage, not at the trip.
      - Medium
-     - The model's block simulations run at the predicted trip.
-     - Open: model_trip, not built.
+     - The model's inputs are read in place with the cell at the predicted trip, which the
+       bench reaches from a prediction made during the cold settle.
+     - Row model_trip with 3 seeds at every corner in CI: the model within 0.7 to 3.0 mV of
+       the transistors (limit 10 mV).
    * - DR-9
      - Hold-mode ramps in trip, decide and model came to about 290 CPU-minutes.
      - High
@@ -106,8 +109,12 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        +-15 mV at 1 mV a decision.
      - ``.ci/run`` on a clean clone, twice on the same benches: trip 147 to 165 s and decide
        189 to 212 s a run (18 minutes, 125 CPU-minutes), then trip 158 to 253 s and decide 214
-       to 254 s (23 minutes, 156 CPU-minutes; limit 180). Under CI's full load decide misses
-       its 3.5-minute budget a run; the whole CI stays inside its limits.
+       to 254 s (23 minutes, 156 CPU-minutes; limit 180). Then the start-up fault was aimed at a
+       row of one run and four benches got coarser largest steps (doc/notes/sim-bench-steps.md),
+       and the model bench, the logic benches and the flow were added: 21 minutes, 149.2
+       CPU-minutes, trip up to 229 s, decide up to 266 s and model up to 163 s a run. Under
+       CI's full load decide and model miss their planned 3.5 and 2.5 minutes a run; the whole
+       CI stays inside its limits.
    * - DR-13
      - Run 1 of the trip bench at 1.60 V set the flag on half the seeds and read tap B as tap A.
      - High
@@ -142,5 +149,7 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Block simulations for the model drew other mismatch values than the whole circuit.
      - Medium
      - Every model input comes from the whole kosdip_afe netlist with the trip bench's
-       instances, order and seed.
-     - Open: model_trip, not built.
+       instances, order and seed. Its one added element, a source in series with the
+       comparator's input, comes after every other.
+     - Row model_trip in CI. ``make model-draws``: vref and tap A of the model bench equal the
+       trip bench's to 0.1 uV at the same time point in ten runs (doc/notes/model-records.md).

@@ -32,7 +32,7 @@ def figures(folder, log):
         raise RunError(f"{path}: missing")
     found = {}
     for line in path.read_text().splitlines():
-        hit = re.match(r"\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        hit = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$", line)
         if hit:
             found[hit.group(1)] = float(hit.group(2))
     return found
@@ -136,17 +136,18 @@ def sleep_plot(run):
 def model_plot(run):
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
     for i, corner in enumerate(CORNERS):
-        for j, (label, folder) in enumerate(runs(run / "spec" / "model", corner, SAMPLES["model"])):
-            got = figures(folder, "run.log")
-            x = i + (j - 1.5) * 0.1
-            ax.plot(x, got["model_trip_v"], "o", color="tab:green", ms=5)
-            ax.plot(x, got["fall_v"], "x", color="tab:blue", ms=6)
+        # model_trip judges the seeds alone, so the other corners run no nominal
+        for j, (label, folder) in enumerate(runs(run / "spec" / "model", corner, SAMPLES["model"])[1:]):
+            got = figures(folder, "command.log")
+            x = i + (j - 1) * 0.12
+            ax.plot(x, got["model_fall_v"], "o", color="tab:green", ms=5)
+            ax.plot(x, got["transistor_fall_v"], "x", color="tab:blue", ms=6)
     ax.set_xticks(range(len(CORNERS)), CORNERS)
     ax.set_ylabel("falling trip (V)")
     ax.plot([], [], "o", color="tab:green", label="model")
     ax.plot([], [], "x", color="tab:blue", label="transistors")
     ax.legend(fontsize=8)
-    ax.set_title("Model bench: nominal and three seeds a corner", fontsize=10)
+    ax.set_title("Model bench: three seeds a corner", fontsize=10)
     fig.tight_layout()
     save(fig, "model.png", run)
 

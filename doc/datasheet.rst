@@ -1,0 +1,540 @@
+kosdip battery discharge monitor
+================================
+
+kosdip is a battery discharge monitor hard macro for IHP SG13G2. It runs from a thin-film
+lithium cell between 1.45 and 2.8 V and flags the cell as low when it falls below 1.60 V, with
+about 82 mV of hysteresis. The monitor is sampled and power-gated. Between strobes every analog
+block is off and the cell supplies well under 1 nA. A strobe wakes the front end, which settles
+from cold for a pin-set number of 1 MHz cycles. A clocked comparator then decides, and the
+result is stored in a 1.2 V latch that holds the flag through sleep.
+
+Block diagram
+-------------
+
+::
+
+    cell ─┬──────────────────────────────────────┬──────────────────┐
+          │                                      │                  │
+     ┌────┴─────┐ vbat_sw                   ┌────┴─────┐      ┌─────┴──────┐
+     │ vswitch  ├──┬─────────┬────────┐     │ divider  │      │ ls_up (on) │◄── on
+     └──────────┘  │         │        │     │ 336 rhigh│      └─────┬──────┘
+              ┌────┴───┐ ┌───┴─────┐  │     │ units,   │ vtap       │ on_h, on_hb
+              │ ibias  ├►│ bandgap │  │     │ taps A, B├──────┐
+              └────────┘ └────┬────┘  │     └────▲─────┘      │
+                 pbias        │ vref  │     sel_h│            │
+                              │   ┌───┴──────────┴────────────┴──┐
+                              └──►│ comparator: preamplifier and │◄── latch_h
+                                  │ clocked latch                │
+                                  └──────────────┬───────────────┘
+    ─────────────────────────────────────────────┼──── outp, outn (cell domain) ────────
+      vdd 1.2 V        ┌────────────┐ on, sel,  ┌──┴──────────────┐
+      clk 1 MHz ──────►│ sequencer  │ latch,cap │ ls_down: 1.2 V  │──► flag
+      strobe, hold ───►│ kosdip_seq ├──────────►│ flag latch      │
+      settle, rst_n ──►│            │◄── flag ──┤                 │
+                       └────────────┘           └─────────────────┘
+
+The analog blocks are hand-written subcircuits in ``circuits/``. ibias is a resistorless
+current reference with its own start-up. The bandgap is a sub-1 V Banba reference (vref about
+0.50 V) with 4 and 96 unit npn13G2 transistors. The divider is a string of 336 rhigh units
+behind its own header, with tap A at 105 units for the falling trip and tap B at 100 units for
+the rising trip. The comparator is a PMOS-input preamplifier with a gain of about 27 into a
+StrongARM latch whose outputs are both low in reset. Three level shifters raise on, sel and
+latch to the cell domain, and ls_down writes the decision into the 1.2 V flag latch while cap
+is high. The bandgap and the divider are drawn in common-centroid form (see Layout).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vbat
+     - supply
+     - cell
+     - Cell, 1.45 to 2.8 V. Supplies every analog block.
+   * - vdd
+     - supply
+     - 1.2 V
+     - Logic supply of the sequencer, the level shifters' inputs and the flag latch.
+   * - vss
+     - supply
+     -
+     - Ground.
+   * - clk
+     - input
+     - 1.2 V
+     - 1 MHz clock, always on.
+   * - rst_n
+     - input
+     - 1.2 V
+     - Reset, active low. Asserted at once, released on the clock. Clears the flag.
+   * - strobe
+     - input
+     - 1.2 V
+     - Starts a sample on its rising edge. A pulse shorter than a clock is caught. Strobes
+       during busy are ignored.
+   * - hold
+     - input
+     - 1.2 V
+     - Keeps the monitor on. After the settle count it decides every second cycle and updates
+       the flag each time. Used for trip measurements.
+   * - settle[7:0]
+     - input
+     - 1.2 V
+     - Settle count in clock cycles before the decision. 0 counts 256.
+   * - flag
+     - output
+     - 1.2 V
+     - 1 when the cell is low. Held through sleep.
+   * - busy
+     - output
+     - 1.2 V
+     - High while a sample runs.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Cell voltage
+     - 1.45
+     - 2.2
+     - 2.8
+     - V
+   * - Logic supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Clock
+     -
+     - 1
+     -
+     - MHz
+   * - Settle count for the specified decision
+     - 64
+     -
+     - 256
+     - cycles
+
+The three corners of every table below are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss,
+0 C, vdd 1.08 V, cell 1.45 V, resistors, capacitors and bipolars wcs) and fast_hot (ff, 70 C,
+vdd 1.32 V, cell 2.8 V, bcs). Benches that set the cell themselves (trip, decide, ramp,
+vbat_first, model) say so.
+
+A sample, cycle by cycle
+------------------------
+
+Cycles count from the first rising clock edge after the strobe, with a settle count of 64.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycle
+     - Action
+   * - 0 to 2
+     - The strobe is caught and passes a two-flop synchroniser. on rises, and sel takes the
+       stored flag, so the comparator sees tap B when the flag is set.
+   * - 2 to 66
+     - ibias, the bandgap loop, the divider and the preamplifier settle from every node
+       discharged.
+   * - 66.0
+     - latch rises, and the latch regenerates from the preamplifier's output.
+   * - 66.5 to 67.0
+     - cap is high, strictly inside latch. ls_down copies the decision into the flag latch.
+       sel takes the new flag at 67.0.
+   * - 67.5
+     - latch falls. Both comparator outputs return to 0, which writes nothing.
+   * - 68
+     - on and busy fall, and every analog block powers down.
+
+The flag is valid when cap falls, 67.0 to 68.0 us after the strobe, depending on the strobe's
+phase. In hold the pair of latch and cap repeats every second cycle from cycle 66, and when
+hold falls the pending pair completes.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone of commit
+9b765a7 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
+PASS on both). Sources are named as follows.
+
+- Extracted core: the whole circuit in ngspice, with the bandgap and the divider taken from
+  their drawn layout (capacitance extracted, rhigh units joined by ``layout/reduce.py``) and the
+  other blocks as schematics with estimated wire loads. The sequencer runs in d_cosim.
+- Core alone: the drawn bandgap and divider on signoff's own extraction, without the other
+  blocks.
+- Model: the error model of ``model/``, from inputs measured on the extracted core.
+
+A row with seeds gives the range of its seeded runs. Where the nominal run is shown separately
+it is called nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 12 12 12 12
+
+   * - Parameter
+     - Conditions
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Bench
+   * - Falling trip (V)
+     - hold mode, 0.5 mV a decision, 5 seeds
+     - 1.5745 to 1.6122
+     - 1.5764 to 1.6147
+     - 1.5779 to 1.6163
+     - 1.5 to 1.7 (stretch 1.55 to 1.65)
+     - trip
+   * - Falling trip, nominal (V)
+     - as above
+     - 1.5992
+     - 1.6020
+     - 1.6030
+     -
+     - trip
+   * - Rising trip, nominal (V)
+     - as above
+     - 1.6816
+     - 1.6845
+     - 1.6851
+     -
+     - trip
+   * - Hysteresis (mV)
+     - 5 seeds
+     - 80.3 to 83.5
+     - 80.9 to 83.6
+     - 80.5 to 83.2
+     - 40 to 120
+     - trip
+   * - Wrong flags
+     - 10 mV beyond either trip, cold, settle 64, 3 seeds
+     - 0
+     - 0
+     - 0
+     - 0
+     - decide
+   * - Strobe to flag (us)
+     - worst strobe phase of the bench, settle 64, 3 seeds
+     - 67.98
+     - 67.98
+     - 67.98
+     - 70
+     - decide
+   * - Charge per sample (nC)
+     - cell 2.2 V, 3 seeds
+     - 0.231 to 0.242
+     -
+     -
+     - 0.5
+     - charge
+   * - Sleep current (nA)
+     - cell 2.8 V, 70 C, 3 seeds
+     -
+     -
+     - 0.0688 to 0.0705
+     - 1 (stretch 0.1)
+     - sleep
+   * - Current reference start-up (us)
+     - to 2%, every node discharged, 3 seeds
+     - 7.0 to 7.6
+     - 12.8 to 14.9
+     - 6.7 to 7.2
+     - 60
+     - startup
+   * - Bandgap start-up (us)
+     - to 1 mV, every node discharged, 3 seeds
+     - 29.1 to 31.0
+     - 41.7 to 45.4
+     - 31.3 to 34.6
+     - 60
+     - startup
+   * - vref, nominal (V)
+     - end of a 256-cycle sample
+     - 0.49973
+     - 0.50075
+     - 0.50069
+     -
+     - startup
+   * - Reference current, nominal (nA)
+     - end of a 256-cycle sample
+     - 196.0
+     - 163.2
+     - 237.7
+     -
+     - startup
+   * - Largest npn13G2 VCE (V)
+     - over a whole sample
+     - 0.656
+     - 0.666
+     - 0.585
+     - 1.5
+     - startup
+   * - Bandgap loop phase margin (deg)
+     - loop opened at ng_amp
+     - 57.5
+     - 52.3
+     - 65.7
+     - 45 min
+     - stab
+   * - Toggle errors
+     - six strobes on a ramp from 1.45 to 2.8 V and back
+     - 0
+     - 0
+     - 0
+     - 0
+     - ramp
+   * - cap's fall to latch_h's fall (ns)
+     - smallest of the ramp's six samples
+     - 514.1
+     - 515.8
+     - 514.3
+     - above 0
+     - ramp
+   * - Cell current with vdd absent (nA)
+     - cell up 40 us before vdd, no strobe
+     - 0.0016
+     - 0.0012
+     - 0.070
+     - 1
+     - vbat_first
+   * - Falling trip, core alone (V)
+     - vref/kA, cell at 1.60 V, 5 seeds a corner
+     - 1.5699 to 1.6235 over the three corners
+     -
+     -
+     - 1.5 to 1.7
+     - core
+
+.. figure:: trip.png
+
+   Falling and rising trips at every corner, nominal and five seeds (trip bench, extracted
+   core). Drawn by ``doc/plots.py`` from the CI run above.
+
+.. figure:: startup.png
+
+   vref and the reference current from every node discharged, nominal run at each corner
+   (startup bench, extracted core). The dashed line is the first latch edge at settle 64. Drawn
+   by ``doc/plots.py`` from the CI run above.
+
+.. figure:: sleep.png
+
+   Cell current after a sample at fast_hot, three seeds (sleep bench, extracted core). The sleep
+   figure is the mean over the shaded window, checked against the next 100 us. Drawn by
+   ``doc/plots.py`` from the CI run above.
+
+Error model
+-----------
+
+The model predicts the falling trip as (vref + Vos)/kA and the rising trip as (vref + Vos)/kB.
+Its inputs are measured by the model bench on the whole circuit with the trip bench's elements,
+order and seed, so every mismatch draw is the trip bench's, at the cell voltage of the predicted
+trip. vref, kA and kB are read in place, and Vos is the comparator's clocked offset, found by an
+eight-decision search through a source in series with the comparator's input. The transistors'
+falling trip for the comparison comes from a hold-mode window of +-12 mV around the model's trip
+in the same transient, at 1 mV a decision.
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the comparator's input noise is taken from .noise of the preamplifier and the
+divider at one operating point with the monitor on and the latch low, integrated from 1 Hz to
+1 GHz. The latch's own noise and the sampling are not represented. The chance of a wrong
+decision with the cell 10 mV from the trip follows from that sigma through kA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 10 10 10 10 10 10
+
+   * - Run
+     - Model trip (V)
+     - Transistors (V)
+     - Error (mV)
+     - vref (V)
+     - kA
+     - Vos (mV)
+     - Noise at the cell (mV rms)
+     - Wrong decision at 10 mV
+   * - tt nominal
+     - 1.60022
+     - 1.59848
+     - 1.74
+     - 0.49987
+     - 0.31234
+     - -0.06
+     - 1.22
+     - 1e-16
+   * - tt seeds 1, 2, 3
+     - 1.59945, 1.59491, 1.61234
+     - 1.59670, 1.59204, 1.61153
+     - 2.75, 2.87, 0.81
+     - 0.49984, 0.49872, 0.50214
+     - 0.31233, 0.31246, 0.31221
+     - -0.29, -0.37, 1.26
+     - 1.25, 1.19, 1.21
+     - 6e-16, 2e-17, 7e-17
+   * - slow_cold seeds 1, 2, 3
+     - 1.60471, 1.60057, 1.61486
+     - 1.60188, 1.59758, 1.61392
+     - 2.83, 2.99, 0.94
+     - 0.50150, 0.50050, 0.50293
+     - 0.31235, 0.31249, 0.31224
+     - -0.27, -0.33, 1.30
+     - 1.41, 1.32, 1.35
+     - 6e-13, 2e-14, 6e-14
+   * - fast_hot seeds 1, 2, 3
+     - 1.59933, 1.59345, 1.61588
+     - 1.59666, 1.59072, 1.61520
+     - 2.67, 2.73, 0.68
+     - 0.49975, 0.49822, 0.50320
+     - 0.31228, 0.31241, 0.31216
+     - -0.32, -0.41, 1.22
+     - 1.06, 1.84, 1.03
+     - 2e-21, 3e-8, 2e-22
+
+The limit on the error is 10 mV (row model_trip, met at every corner with its three seeds). The
+model lies 0.7 to 3.0 mV above the transistors in every run, because the preamplifier lags the
+window's 1 mV steps while vref sags with the falling cell. The comparator's systematic offset at
+tt without mismatch is held within 1.7 mV (row model_offset_tt). The noise estimate of fast_hot
+seed 2 is 1.8 times that of the other seeds, and the cause was not examined.
+
+.. figure:: model.png
+
+   The model's falling trip beside the transistors', three seeds a corner (model bench). Drawn
+   by ``doc/plots.py`` from the CI run above.
+
+A year of hourly samples, 8760 samples and a year of sleep, was computed outside CI by ``make
+model-records`` from the charge and sleep benches at each corner's own cell (nominal runs): 58.5
+uC at tt, 38.2 uC at slow_cold and 2215 uC at fast_hot, where the 70 pA sleep current
+dominates. The false-decision curve is recorded in the same run (doc/notes/model-records.md).
+
+Sequencer
+---------
+
+The sequencer (``rtl/kosdip_seq.sv``) is judged on its own by three command benches, each run
+once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - Check
+     - What runs
+     - Result
+     - Limit
+   * - Logic bench failures
+     - Icarus, 44 cases around a behavioural front end
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - Icarus, 181 checks on two copies, clock stopped and running
+     - 0
+     - 0
+   * - Worst slack, slow corner (ns)
+     - routed block, sg13g2_stdcell slow_1p08V_125C, 5% derate
+     - 0.375 (hold)
+     - 0 min
+   * - Worst slack, fast corner (ns)
+     - routed block, fast_1p32V_m40C, 5% derate
+     - 0.098 (hold)
+     - 0 min
+   * - Routing and DRC violations
+     - router markers, antenna check, the kit's minimal KLayout deck with density rules on the
+       filled block
+     - 0
+     - 0
+
+The logic bench covers settle counts of 0 (256 cycles), 1, 64 and 255, hold raised and dropped at
+each phase of a sample, strobes from 1 ns to 100 us, repeated strobes and strobes during busy,
+rst_n asserted mid-sample and released between edges or on an edge, and a preset flag kept
+through the sequencer's reset. In every sample it checks that cap lies strictly inside latch, that
+the flag moves only while cap is high, that sel holds from latch's rise until cap has fallen, that
+the first hold decision follows the settle count, and that on and busy fall 68 cycles after the
+strobe's first rising edge. The front end is behavioural (60 us to settle, 150 ns through the
+level shifters, 200 ns to decide), so the bench judges the logic's timing, not the circuit's.
+
+The flow is the kit's stock OpenROAD flow (``flow/``, ``make flow``) at 25% utilisation on a
+124 um square die, one thread. clk is constrained at 1 MHz. strobe clocks only the pulse catcher
+and is treated as an asynchronous clock, with both crossings bounded to 10 ns. Every free site
+is filled with decap and filler cells before detailed routing, and the kit's Activ, GatPoly and
+metal fill macros fill the final layout, so that the density rules can be judged on the block.
+The same parasitics serve both corners, and the flow's own LVS is not run.
+
+Layout
+------
+
+.. figure:: layout_divider.png
+
+   The divider, drawn by ``layout/core.py`` and plotted by ``layout/plot.py``.
+
+.. figure:: layout_bandgap.png
+
+   The bandgap, drawn by ``layout/core.py`` and plotted by ``layout/plot.py``.
+
+Both cells pass the kit's KLayout DRC deck and match their schematics in LVS (netgen) in the
+CI run above: the bandgap with 155 devices and 8 ports, the divider with 38 devices and 8 ports.
+The bandgap covers 135,160 um^2 and the divider 19,591 um^2. Q1's four npn13G2 units sit at the
+centre of the 96 Q2 units inside a ring of 44 dummies, and the divider's segments are mirrored
+about the tap column.
+
+Records outside CI
+------------------
+
+These runs are make targets outside CI. Each is recorded in a note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Target
+     - Result
+     - Source
+   * - ``make vref-seeds``
+     - vref sigma 1.71% over 30 seeds at tt
+     - schematic
+   * - ``make crossings``
+     - eight crossings of the specification's ranges, every bench met
+     - schematic
+   * - ``make sleep-sweep``
+     - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
+     - extracted core
+   * - ``make lag``
+     - the trip bench's ramp lag, 1.4 mV falling and 1.1 mV rising at tt
+     - extracted core
+   * - ``make model-records``
+     - a year of hourly samples at each corner, and the wrong-decision curve
+     - model, extracted core
+   * - ``make model-draws``
+     - the model bench's mismatch draws equal to the trip bench's at 10 runs
+     - extracted core
+
+Open items
+----------
+
+Nothing of the specification is open. ``signoff/pending`` holds no row. Four planted faults are
+caught in the CI run above: a start-up sensor drawn short (startup_iref_slow, 105 us against
+60 us), one preamplifier input device drawn 18 um wide (model_offset_tt, 4.94 mV against 1.7 mV),
+cap moved to the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the
+string (LVS of the divider).
+
+What was not shown: the rising trip is predicted by the model but not compared with the
+transistors; the noise figures are estimates from .noise; the order of cap's fall and sel's
+arrival at the tap was not measured in the whole circuit; and in CI's run the decide bench took
+up to 266 s and the model bench up to 163 s a run, over their planned 3.5 and 2.5 minutes.

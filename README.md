@@ -8,8 +8,11 @@ trip of 1.60 V with hysteresis, and the flag is stored in a 1.2 V latch that hol
 sleep. Between samples the monitor draws well under 1 nA from the cell.
 
 Every block is a transistor-level subcircuit, and the sequencer runs inside ngspice. The
-bandgap and the divider are drawn, and every whole-circuit bench simulates them extracted. What
-is not met or not built yet is listed in `signoff/pending`.
+bandgap and the divider are drawn, and every whole-circuit bench simulates them extracted. An
+error model predicts the trip from vref, the tap ratios and the comparator's clocked offset,
+measured in place, and the sequencer is judged on its own by a self-checking testbench, a reset
+test and the kit's stock OpenROAD flow. What is not met or not built yet is listed in
+`signoff/pending`, which is empty at this commit.
 
 ## Block diagram
 
@@ -74,14 +77,15 @@ configuration `signoff/kosdip_core.toml` judges the core on signoff's own extrac
 ## Results
 
 The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone (`.ci/run`, the session's ngspice 45, 23 min wall and 156 CPU-minutes on 8 cores;
-an earlier run of the same benches gave the same figures in 18 min and 125 CPU-minutes).
-In the whole-circuit benches the bandgap and the divider are the extracted layout (capacitance
-only, rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with
-estimated wire loads. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd
-1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V, passives bcs).
-A row with samples runs fixed-seed mismatch. The trip, decide, ramp and vbat_first benches set
-the cell themselves.
+clean clone of commit 9b765a7 (`.ci/run`, 21 min 28 s wall and 149.2 CPU-minutes on 8 cores,
+both configurations SIGNOFF PASS). In the whole-circuit benches the bandgap and the divider are
+the extracted layout (capacitance only, rhigh units joined by `layout/reduce.py`) and the other
+blocks are schematics with estimated wire loads. The model's figures are computed from inputs
+measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss,
+0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
+passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first
+and model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
+figures with their plots.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -91,41 +95,49 @@ the cell themselves.
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
 | charge, 3 seeds | 0.5 nC | 0.242 | | | charge |
-| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0704 | sleep |
+| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0705 | sleep |
+| model_trip, 3 seeds: model less transistors | 10 mV | 2.87 | 2.99 | 2.73 | model |
 | function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
 | startup_iref, 3 seeds | 60 us | 7.6 | 14.9 | 7.2 | startup |
 | startup_vref, 3 seeds | 60 us | 31.0 | 45.4 | 34.6 | startup |
 | startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0 | startup |
 | npn_vce | 1.5 V | 0.656 | 0.666 | 0.585 | startup |
 | stability: phase margin | 45 deg | 57.5 | 52.3 | 65.7 | stab |
-| dr1_cap_inside_latch | > 0 ns | 515.6 | 518.5 | 514.1 | ramp |
+| logic_bench: failures | 0 | 0 | | | logic (Icarus) |
+| logic_reset: unknown outputs | 0 | 0 | | | reset (Icarus) |
+| flow_slack_slow, flow_slack_fast | 0 ns | 0.375 (slow corner), 0.098 (fast corner) | | | flow |
+| flow_violations | 0 | 0 | | | flow |
+| model_offset_tt: clocked offset without mismatch | +-1.7 mV | -0.063 | | | model |
+| dr1_cap_inside_latch | > 0 ns | 514.1 | 515.8 | 514.3 | ramp |
 | dr2_first_hold_decision | 64 us | 67.49 | 67.49 | 67.49 | trip |
+| startup_iref_slow | 60 us | | 12.9 | | startup |
 | dr10_no_sample: on_h pulses, cell before vdd | 0 | 0 | 0 | 0 | vbat_first |
 | dr10_flag_low | 0.3 V | 0.02 mV | 0.08 mV | 0.01 mV | vbat_first |
 | dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0012 | 0.070 | vbat_first |
 | core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5699 to 1.6235 over the three corners | | | core |
 
-The worst of each row is shown, or the range where the row has samples. At the nominal sample
+The worst of each row is shown, or the range where the row has seeds. At the nominal sample
 the trip bench reads a falling trip of 1.5992, 1.6020 and 1.6030 V and a rising trip of 1.6816,
-1.6845 and 1.6851 V at tt, slow_cold and fast_hot, within 1.7 mV of the trips predicted from
-vref and the two tap ratios. Both drawn cells pass DRC and LVS, and both planted faults are
-caught: the start-up fault (an ibias sensor drawn at l 2u) fails startup_iref with 131 us at
-slow_cold, and the layout fault (tap_a drawn one unit up the string) fails LVS.
-
-The model, the sequencer's own bench, its reset test and its flow are not built yet. Their rows
-are listed in `signoff/pending`.
+1.6845 and 1.6851 V at tt, slow_cold and fast_hot. Both drawn cells pass DRC and LVS, and the
+four planted faults are caught: an ibias start-up sensor drawn at l 2u (startup_iref_slow,
+105 us), a preamplifier input device drawn 18 um wide (model_offset_tt, 4.94 mV), cap moved to
+the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the string (LVS).
 
 Records outside CI, each in a note in `doc/notes/`: vref over 30 seeds at tt (`make
 vref-seeds`, sigma 1.71% on the schematic), the crossings of the specification's ranges (`make
-crossings`), the sleep current over temperature and the cell's range (`make sleep-sweep`) and
-the trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt).
+crossings`), the sleep current over temperature and the cell's range (`make sleep-sweep`), the
+trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt), a year of hourly
+samples and the wrong-decision curve (`make model-records`), and the model bench's mismatch
+draws beside the trip bench's (`make model-draws`).
 
 ## Use
 
-Tools this project needs, as installed on the machine: ngspice 45 with d_cosim, Verilator, the
-kit IHP SG13G2 under `PDK_ROOT`, a Python with the klayout module in `PYTHON_EXE`, Python 3 with
-pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+Tools this project needs, as installed on the machine: ngspice 45 with d_cosim, Verilator,
+Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`, the kit IHP
+SG13G2 under `PDK_ROOT`, a Python with the klayout module in `PYTHON_EXE`, Python 3 with numpy
+and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending
+list.
 
 One sample at the typical corner (the six-strobe ramp, the whole circuit on transistors, the
 core extracted):
@@ -143,13 +155,20 @@ While designing, one bench at one corner:
 ## Layout of the repository
 
 - `circuits/`: the leaf blocks and `kosdip_afe.spice`.
-- `rtl/`: the sequencer and its d_cosim wrapper.
+- `rtl/`: the sequencer and its d_cosim wrapper; `rtl/tb/` holds its self-checking testbench,
+  the behavioural front end it runs against, and the reset test.
 - `benches/`: one ngspice deck a bench, with `benches/include/` for the pieces the decks share;
   `benches/measure.py` and `benches/post.py` turn each run's table into figures.
+- `model/`: the error model (`errors.py`), its command bench (`bench.py`, with the deck
+  templates `benches/model.sp` and `benches/model_noise.sp`) and its records (`records.py`).
+- `flow/`: the sequencer through the kit's stock OpenROAD flow, the kit's fill and DRC deck, and
+  the slack at each corner (`flow.py`, run by `make flow`).
 - `layout/`: the drawn core (`core.py`), its reduction for simulation (`reduce.py`) and the
   layout plots (`plot.py`, which generates `doc/layout_*.png`).
 - `signoff/`: the locked limits (a copy, never edited), the two configurations and `pending`.
-- `sweeps/`: configurations that CI does not run (crossings, vref seeds).
-- `tests/`: tests of the benches' measurements, and the planted faults in `tests/faults/`.
-- `doc/`: the design review table (`design_review.rst`) and `doc/notes/`, one note a design
+- `sweeps/`: configurations that CI does not run (crossings, vref seeds, the model's draws).
+- `tests/`: tests of the measurements, the model and the flow's readers, and the planted faults
+  in `tests/faults/`.
+- `doc/`: the datasheet (`datasheet.rst`, with `plots.py`, which generates its plots by `make
+  plots`), the design review table (`design_review.rst`) and `doc/notes/`, one note a design
   failure or record.
