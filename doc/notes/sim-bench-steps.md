@@ -19,7 +19,9 @@ build/signoff/lead-*).
 | core | tt | not counted | not counted | vref_v and trip_v equal to ten digits, 35 s against 19 s |
 
 The start-up fault at slow_cold without mismatch gave 105 us against the row's 60 us with the
-20 ns step; it was not run again with 100 ns before CI.
+20 ns step, and 105.26 us with the 100 ns step in CI's run of commit 9b765a7.
 
 Result: the figures moved by at most 1.5 ns (cap to latch_h, a row held above 0) and 10 ns (the
-settling times, held under 60 us). CI's cost is measured again in its next run.
+settling times, held under 60 us). In CI's run of commit 9b765a7, with the model bench, the
+sequencer's benches, the flow and two more faults added, the startup runs took 45 s on average
+against 72 s before, and the whole of CI took 149.2 CPU-minutes against 155.7.
