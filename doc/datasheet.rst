@@ -351,7 +351,7 @@ order and seed, so every mismatch draw is the trip bench's, at the cell voltage 
 trip. vref, kA and kB are read in place, and Vos is the comparator's clocked offset, found by an
 eight-decision search through a source in series with the comparator's input. The transistors'
 falling trip for the comparison comes from a hold-mode window of +-12 mV around the model's trip
-in the same transient, at 1 mV a decision.
+in the same transient, at 2 mV a decision down to 4 mV above it and 1 mV a decision below.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the comparator's input noise is taken from .noise of the preamplifier and the
@@ -530,7 +530,7 @@ Open items
 
 Nothing of the specification is open. ``signoff/pending`` holds no row. Four planted faults are
 caught in the CI run above: a start-up sensor drawn short (startup_iref_slow, 105 us against
-60 us), one preamplifier input device drawn 18 um wide (model_offset_tt, 4.94 mV against 1.7 mV),
+60 us), one preamplifier input device sized 18 um wide (model_offset_tt, 4.94 mV against 1.7 mV),
 cap moved to the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the
 string (LVS of the divider).
 
