@@ -529,7 +529,7 @@ Open items
 ----------
 
 Nothing of the specification is open. ``signoff/pending`` holds no row. Four planted faults are
-caught in the CI run above: a start-up sensor drawn short (startup_iref_slow, 105 us against
+caught in the CI run above: a start-up sensor sized at l 2u (startup_iref_slow, 105 us against
 60 us), one preamplifier input device sized 18 um wide (model_offset_tt, 4.94 mV against 1.7 mV),
 cap moved to the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the
 string (LVS of the divider).

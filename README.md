@@ -119,7 +119,7 @@ figures with their plots.
 The worst of each row is shown, or the range where the row has seeds. At the nominal sample
 the trip bench reads a falling trip of 1.5992, 1.6020 and 1.6030 V and a rising trip of 1.6816,
 1.6845 and 1.6851 V at tt, slow_cold and fast_hot. Both drawn cells pass DRC and LVS, and the
-four planted faults are caught: an ibias start-up sensor drawn at l 2u (startup_iref_slow,
+four planted faults are caught: an ibias start-up sensor sized at l 2u (startup_iref_slow,
 105 us), a preamplifier input device sized 18 um wide (model_offset_tt, 4.94 mV), cap moved to
 the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the string (LVS).
 
