@@ -1,5 +1,5 @@
 * core: drawn bandgap and divider alone, extracted, pbias from a 200 nA bench current into a unit PMOS diode; trip_v = vref/kA
-* cell at 1.60 V through 100 ohm, enables through 2 kohm with 20 ns edges, tap A selected
+* cell at 1.60 V through 100 ohm, enables through 2 kohm with 20 ns edges, tap A selected, trim at code 16 (t4 at the 1.2 V rail)
 Vcell cell 0 pwl(0 0 1u 1.6)
 Rcell cell vbat 100
 Von on_s 0 pwl(0 0 2u 0 2.02u 1.6)
@@ -9,10 +9,11 @@ Roff off_s on_hb 2k
 Vsel sel_h 0 0
 Vselb selb_s 0 pwl(0 0 1u 1.6)
 Rselb selb_s sel_hb 2k
+Vt4 t4 0 {vdd}
 Ipb pbias 0 200n
 Xdiode pbias pbias vbat vbat sg13_hv_pmos w=4u l=8u
 Xbg vbat 0 on_h on_hb pbias vref ng ng bandgap
-Xdiv vbat 0 on_hb sel_h sel_hb vtap tap_a tap_b divider
+Xdiv vbat 0 on_hb sel_h sel_hb t4 0 0 0 0 vtap tap_a tap_b divider
 .control
 save v(vbat) v(vref) v(tap_a) v(tap_b)
 * a 250 ns largest step gives the figures of a 50 ns one to ten digits, in half the time

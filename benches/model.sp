@@ -23,7 +23,7 @@ Vrsta rsta 0 pwl(0 {vdd*(1-rst_afe)} 1.2u {vdd*(1-rst_afe)} 1.205u {vdd})
 Rrsta rsta rst_afe 100
 Vlo lo 0 0
 Xseq clk rst_seq strobe hold lo vdd lo lo lo lo lo lo flag on sel latch cap busy kosdip_seq_dig
-Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b kosdip_afe_model
+Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe_model
 .ic v(flag)={f0*vdd} v(flag_b)={(1-f0)*vdd}
 .options klu
 

@@ -36,7 +36,7 @@ Vrsta rsta 0 {vdd}
 Rrsta rsta rst_afe 100
 Vlo lo 0 0
 Xseq clk rst_seq strobe hold lo vdd lo lo lo lo lo lo flag on sel latch cap busy kosdip_seq_dc
-Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b kosdip_afe_model
+Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe_model
 .nodeset v(flag)=0 v(flag_b)={vdd}
 @NODESET@
 

@@ -18,7 +18,7 @@ Rrst rst_s rst_n 100
 * settle 64, hold low
 Vlo lo 0 0
 Xseq clk rst_n strobe lo lo vdd lo lo lo lo lo lo flag on sel latch cap busy kosdip_seq_dig
-Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b kosdip_afe
+Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
 .control
 save v(vdd) v(cell) v(flag) v(cap) v(on) v(xafe.latch_h) v(xafe.vbat_sw)
 * a 250 ns largest step: 43% fewer points than 20 ns, cap to latch_h 1.5 ns shorter at tt

@@ -1,5 +1,4 @@
-* vbat_first: the cell rises 40 us before the 1.2 V rail, with no strobe (rows dr10_*).
-* Prints spurious_on, vbat_sw_max_v, flag_v, ibat_na, ibat_late_na and ibat_novdd_na.
+* vbat_first: the cell rises 40 us before the 1.2 V rail, with no strobe
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
 .option gmin=1e-15
@@ -16,7 +15,7 @@ Vrst rst_s 0 pwl(0 0 42.2u 0 42.205u {vdd})
 Rrst rst_s rst_n 100
 Vlo lo 0 0
 Xseq clk rst_n lo lo lo vdd lo lo lo lo lo lo flag on sel latch cap busy kosdip_seq_dig
-Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b kosdip_afe
+Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
 
 .control
 save v(vdd) v(vbat) v(flag) v(xafe.on_h) v(xafe.vbat_sw) i(vcell)

@@ -1,5 +1,4 @@
-* vref: the bandgap and tap A read in place at the end of a cold sample, settle = 64
-* (make vref-seeds and make crossings). Prints vref_v, ka and trip_v = vref/ka just before latch rises.
+* vref: the bandgap and tap A in place just before the latch edge of a cold sample
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/one_sample.spice

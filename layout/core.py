@@ -230,20 +230,42 @@ class Resistors:
     def link(self, top, c1, c2, x_other=None):
         """A Metal2 run in the channel above (top) or below the array from column c1's end head
         to column c2's, or to the point x_other; returns its track's y."""
-        tracks = self.top_tracks if top else self.bottom_tracks
         xa = self.head(c1, self.rows - 1 if top else 0, top)[0]
         xb = x_other if x_other is not None else self.head(c2, self.rows - 1 if top else 0, top)[0]
-        span = (min(xa, xb) - 0.5, max(xa, xb) + 0.5)
-        k = next((k for k, used in enumerate(tracks) if all(span[1] < a or span[0] > b for a, b in used)), len(tracks))
-        if k == len(tracks):
-            tracks.append([])
-        tracks[k].append(span)
-        y = self.track_y(top, k)
+        y = self.track(top, min(xa, xb), max(xa, xb))
         for x, c in ((xa, c1), (xb, c2)):
             if c is not None:
                 self.stub(top, c, y)
             self.sheet.via(1, x, y)
         self.sheet.wire(2, xa, y, xb, y, 0.4)
+        return y
+
+    def track(self, top, low, high):
+        """The y of the first track of a channel that is free from x = low to high."""
+        tracks = self.top_tracks if top else self.bottom_tracks
+        span = (low - 0.5, high + 0.5)
+        k = next((k for k, used in enumerate(tracks) if all(span[1] < a or span[0] > b for a, b in used)), len(tracks))
+        if k == len(tracks):
+            tracks.append([])
+        tracks[k].append(span)
+        return self.track_y(top, k)
+
+    def connect(self, top, ends):
+        """A Metal2 run in the channel above (top) or below the array that joins every end:
+        (x, y, layer), where layer 1 is a column's own head brought out on Metal1, 3 a Metal3
+        line from y and 0 a bare point. Returns the track's y."""
+        xs = [x for x, _, _ in ends]
+        y = self.track(top, min(xs), max(xs))
+        for x, start, layer in ends:
+            if layer == 1:
+                self.sheet.wire(1, x, start, x, y, STUB)
+                self.sheet.via(1, x, y)
+            elif layer == 3:
+                self.sheet.wire(3, x, start, x, y, 0.3)
+                self.sheet.via(2, x, y)
+            else:
+                self.sheet.via(1, x, y)
+        self.sheet.wire(2, min(xs), y, max(xs), y, 0.4)
         return y
 
     def stub(self, top, c, y):
@@ -256,21 +278,175 @@ class Resistors:
         return self.track_y(top, len(tracks)) + (extra if top else -extra)
 
 
-def plan_columns(a_count, b_count, rows):
-    """Columns of the string: each segment's full columns and one mixed column of B's rest
-    and all of C. B's columns are mirrored about the mixed column, so A, B and C share a
-    centroid within half a column."""
-    b_full, b_rest = divmod(b_count, rows)
-    a_full = a_count // rows
-    total = a_full + b_full + 1
-    mixed = (total - 1) // 2
-    half = b_full // 2
-    left = [int((k + 0.5) * mixed / half) for k in range(half)]
-    b_columns = sorted(left + [total - 1 - p for p in left])
-    if mixed in b_columns or len(set(b_columns)) != b_full:
-        raise ValueError("B's columns collide")
-    a_columns = [c for c in range(total) if c != mixed and c not in b_columns]
-    return total, mixed, b_columns, a_columns, b_rest
+ROWS = 11
+# Metal3 lines beside a column's own heads, nearest first
+OFFSETS = (-0.6, 0.6, -1.2, 1.2)
+
+
+def string_segments(devices, top_node, unit):
+    """The string from vss up to top_node, cut at every node that a transistor touches:
+    [(low node, high node, units)]."""
+    links = defaultdict(list)
+    for name, (nodes, model, values) in devices.items():
+        if model == "rhigh":
+            links[nodes[0]].append((nodes[1], name))
+            links[nodes[1]].append((nodes[0], name))
+    touched = {node for nodes, model, _ in devices.values() if model != "rhigh" for node in nodes[:3]}
+    segments, node, low, units, used = [], "vss", "vss", 0, set()
+    while node != top_node:
+        steps = [(other, name) for other, name in links[node] if name not in used]
+        if len(steps) != 1:
+            raise ValueError(f"the string branches or stops at {node}")
+        node, name = steps[0]
+        used.add(name)
+        units += units_of(devices[name][2]["l"], unit)
+        if node in touched:
+            segments.append((low, node, units))
+            low, units = node, 0
+    if len(used) != sum(model == "rhigh" for _, model, _ in devices.values()):
+        raise ValueError("rhigh elements off the string")
+    return segments
+
+
+class Piece:
+    """Units that the string passes through in one go, all in one column: one run of rows, or
+    two with another piece between them. Each end is brought to the channel below ("bottom")
+    or above ("top") the array."""
+
+    def __init__(self, column, runs, low_to="bottom", high_to="top"):
+        self.column, self.runs = column, runs
+        self.ends = {"low": low_to, "high": high_to}
+
+    def units(self):
+        return sum(last - first + 1 for first, last in self.runs)
+
+
+def plan_string(segments, trims, rows):
+    """Where every unit goes: the trim groups in pairs of columns about the centre, each half a
+    point reflection of the other, and the odd group at the centre; the tap segment around it in
+    the centre column; the rest of those columns, then whole columns, for the other two segments.
+    Returns the column count, each column's runs [(first row, last row, piece or "spare")] and
+    the pieces of each segment in the string's order."""
+    total = sum(units for _, _, units in segments)
+    count = -(-total // rows)
+    spares = count * rows - total
+    centre, middle = count // 2, rows // 2
+    if count % 2 == 0 or rows % 2 == 0:
+        raise ValueError(f"{count} columns of {rows}: no centre unit")
+    others = [segment for segment in segments if segment not in trims]
+    if len(others) != 3 or len([s for s in trims if s[2] % 2]) != 1:
+        raise ValueError("expected one odd trim group and three segments besides the trim groups")
+    below, between, above = others
+    pieces = defaultdict(list)
+    columns = {}
+
+    # trim groups, smallest nearest the centre; their switch nodes end in the bottom channel
+    even = sorted((s for s in trims if s[2] % 2 == 0), key=lambda s: s[2])
+    mixed = range(centre - len(even), centre + len(even) + 1)
+    fillers = {}
+    for k, segment in enumerate(even, 1):
+        half = segment[2] // 2
+        first = (rows - half) // 2
+        left = Piece(centre - k, [(first, first + half - 1)])
+        right = Piece(centre + k, [(rows - first - half, rows - 1 - first)], low_to="bottom", high_to="top")
+        pieces[segment] = [left, right]
+        for piece in (left, right):
+            (low, high), = piece.runs
+            fillers[piece.column] = [run for run in ((0, low - 1), (high + 1, rows - 1)) if run[0] <= run[1]]
+    odd, = (s for s in trims if s[2] % 2)
+    low, high = middle - odd[2] // 2, middle + odd[2] // 2
+    pieces[odd] = [Piece(centre, [(low, high)], low_to="bottom", high_to="bottom")]
+
+    # the tap segment in the centre column, on the rows nearest the middle; both taps in the
+    # bottom channel
+    free = sorted((r for r in range(rows) if not low <= r <= high), key=lambda r: (abs(r - middle), -r))
+    if len(free) < between[2]:
+        raise ValueError(f"{between[2]} tap units do not fit the centre column")
+    taken = sorted(free[:between[2]])
+    runs = [(min(r for r in taken if r < low), high - odd[2]), (low + odd[2], max(r for r in taken if r > high))]
+    if sum(b - a + 1 for a, b in runs) != between[2]:
+        raise ValueError("the tap segment is not one run either side of the odd trim group")
+    pieces[between] = [Piece(centre, runs, low_to="bottom", high_to="bottom")]
+    spare_runs = {centre: [run for run in ((0, runs[0][0] - 1), (runs[1][1] + 1, rows - 1)) if run[0] <= run[1]]}
+    spares -= sum(b - a + 1 for a, b in spare_runs[centre])
+
+    # the rest of the spares on the lone edge units of the outermost pair
+    outer_left, outer_right = centre - len(even), centre + len(even)
+    lone = [(c, run) for c in (outer_left, outer_right) for run in fillers[c] if run[0] == run[1]]
+    if spares not in (0, len(lone)) or not all(r in (0, rows - 1) for _, (r, _) in lone):
+        raise ValueError(f"{spares} spare units do not fit the plan")
+    for c, run in lone[:spares]:
+        fillers[c].remove(run)
+        spare_runs[c] = [run]
+
+    # the segment below tap B fills the rest of the trim columns; a filler of two runs has a
+    # jumper across the trim run, and a lone run's inner end is brought to the top channel
+    filler_pieces = {}
+    for c, runs in fillers.items():
+        if len(runs) == 2:
+            filler_pieces[c] = Piece(c, runs)
+        elif runs:
+            filler_pieces[c] = Piece(c, runs, low_to="top" if runs[0][0] > 0 else "bottom", high_to="top")
+    filled = sum(piece.units() for piece in filler_pieces.values())
+    whole_below, rest = divmod(below[2] - filled, rows)
+    whole_above, rest_above = divmod(above[2], rows)
+    if rest or rest_above or whole_below + whole_above != count - len(mixed):
+        raise ValueError(f"segments of {below[2]} and {above[2]} units do not fill whole columns")
+
+    # whole columns of the segment below tap B spread in mirrored pairs, an odd one next to the
+    # mixed columns
+    side = list(range(centre - len(even)))
+    pairs = whole_below // 2
+    left_b = [side[int((k + 0.5) * len(side) / pairs)] for k in range(pairs)]
+    below_columns = sorted(left_b + [count - 1 - c for c in left_b] + ([mixed[-1] + 1] if whole_below % 2 else []))
+    if len(set(below_columns)) != whole_below:
+        raise ValueError("whole columns of the segment below tap B collide")
+    above_columns = [c for c in range(count) if c not in mixed and c not in below_columns]
+
+    # the string's order: right fillers outwards, right whole columns, left whole columns, left
+    # fillers inwards; above tap A from the left
+    right = sorted(c for c in filler_pieces if c > centre) + [c for c in below_columns if c > centre]
+    left = [c for c in below_columns if c < centre] + sorted(c for c in filler_pieces if c < centre)
+    pieces[below] = [filler_pieces.get(c) or Piece(c, [(0, rows - 1)]) for c in right + left]
+    pieces[above] = [Piece(c, [(0, rows - 1)]) for c in above_columns]
+
+    for segment in segments:
+        for piece in pieces[segment]:
+            columns.setdefault(piece.column, []).extend((a, b, piece) for a, b in piece.runs)
+    for c, runs in spare_runs.items():
+        columns[c].extend((a, b, "spare") for a, b in runs)
+    for c in columns:
+        columns[c].sort(key=lambda run: run[0])
+        covered = [r for a, b, _ in columns[c] for r in range(a, b + 1)]
+        if sorted(covered) != list(range(rows)):
+            raise ValueError(f"column {c} is not filled exactly")
+    return count, columns, pieces
+
+
+def centroid_offsets(columns, pieces, rows):
+    """Each segment's centroid from the array's centre: {segment: (columns, rows)}."""
+    where = {id(piece): segment for segment, members in pieces.items() for piece in members}
+    sums = defaultdict(lambda: [0, 0, 0])
+    for c, runs in columns.items():
+        for a, b, piece in runs:
+            if piece != "spare":
+                for r in range(a, b + 1):
+                    sums[where[id(piece)]][0] += c
+                    sums[where[id(piece)]][1] += r
+                    sums[where[id(piece)]][2] += 1
+    centre = (max(columns) + min(columns)) / 2
+    return {segment: (x / n - centre, y / n - rows // 2) for segment, (x, y, n) in sums.items()}
+
+
+def switch(sheet, values, x, y):
+    """An nmosHV standing on y, its gate bar below; returns its source and drain columns, left
+    to right, and its gate pad."""
+    fingers = int(values.get("ng", 1))
+    width, length = values["w"], values["l"]
+    sheet.pcell("nmosHV", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
+    columns = [x + 0.15 + n * (length + 0.38) for n in range(fingers + 1)]
+    gate = gate_contact(sheet, x + 0.34, columns[-1] - 0.19, y - 0.18, False)
+    return columns, gate
 
 
 def draw_divider():
@@ -282,105 +458,161 @@ def draw_divider():
     unit = unit_length([values["l"] for nodes, model, values in devices.values() if model == "rhigh"])
     header = next(name for name, (nodes, model, values) in devices.items() if model == "sg13_hv_pmos")
     top_node = devices[header][0][0]
+    switches = {name: d for name, d in devices.items() if d[1] == "sg13_hv_nmos"}
+    shorted = [{nodes[0], nodes[2]} for nodes, _, _ in switches.values()]
 
-    def count(names):
-        return sum(units_of(devices[name][2]["l"], unit) for name in names)
-
-    b_count = count(chain(devices, "vss", "tap_b"))
-    c_count = count(chain(devices, "tap_b", "tap_a"))
-    a_count = count(chain(devices, "tap_a", top_node))
-    rows = 7
-    if a_count % rows or c_count + b_count % rows != rows:
-        raise ValueError(f"segments {a_count}, {b_count}, {c_count} do not fill columns of {rows}")
-    total, mixed, b_columns, a_columns, _ = plan_columns(a_count, b_count, rows)
+    segments = string_segments(devices, top_node, unit)
+    trims = [s for s in segments if {s[0], s[1]} in shorted]
+    count, columns, pieces = plan_string(segments, trims, ROWS)
+    centre = count // 2
+    # trim groups exactly on the centre, the other segments within half a pitch
+    for segment, (dx, dy) in centroid_offsets(columns, pieces, ROWS).items():
+        limit = 1e-9 if segment in trims else 0.6
+        if abs(dx) > limit or abs(dy) > limit:
+            raise ValueError(f"segment {segment[0]}-{segment[1]} is {dx:.2f} columns, {dy:.2f} rows off centre")
 
     sheet = Sheet("divider")
-    x0, y0 = 0.0, 0.0
-    array = Resistors(sheet, width, unit, range(-1, total + 1), rows, x0 + PITCH_X, y0)
-
-    # dummies at both ends, heads tied
-    for c in (-1, total):
+    array = Resistors(sheet, width, unit, range(-1, count + 1), ROWS, PITCH_X, 0.0)
+    for c in (-1, count):
         array.short(c)
-    # heads joined within each column, but between the B and C parts of the mixed column
-    for c in range(total):
-        for r in range(rows - 1):
-            array.join(c, r)
 
-    # B: from vss, column by column, up its mixed column's top rows to tap_b
-    order_b = [c for c in b_columns if c < mixed] + [c for c in reversed(b_columns) if c > mixed]
-    enters_top = len(order_b) % 2 == 0
-    vss_column = order_b[0]
-    for first, second in zip(order_b, order_b[1:] + [mixed]):
-        exits_top = not enters_top
-        array.link(exits_top, first, second)
-        enters_top = exits_top
-    if not enters_top:
-        raise ValueError("B does not enter the mixed column from above")
-    # C: the mixed column's lower rows, tap_b at the joint above them, tap_a below
-    # A: from tap_a, leftwards, then rightwards to the header's drain
-    order_a = [c for c in reversed(a_columns) if c < mixed] + [c for c in a_columns if c > mixed]
-    enters_top = False
-    array.link(False, mixed, order_a[0])
-    for first, second in zip(order_a, order_a[1:]):
-        exits_top = not enters_top
-        array.link(exits_top, first, second)
-        enters_top = exits_top
-    last, last_top = order_a[-1], not enters_top
+    def joint_head(c, r, top):
+        return array.head(c, r, top)[1]
 
-    # tap switches and off clamp under the mixed column, header under the string's top end
-    xm = array.x(mixed)
-    y_on = array.outer(False) - 0.3
-    y_switch = y_on - 3.2
-    switches = {model_name: devices[model_name] for model_name in devices if devices[model_name][1] == "sg13_hv_nmos"}
-    by_gate = {nodes[1]: (name, values) for name, (nodes, model, values) in switches.items()}
-    sa, sb, clamp = (by_gate[gate][1] for gate in ("sel_hb", "sel_h", "on_hb"))
-    _, a_right, a_gate = nmos(sheet, sa["w"], sa["l"], xm - 0.15, y_switch, gate_up=False)
-    b_left, b_right, b_gate = nmos(sheet, sb["w"], sb["l"], xm + 3.0, y_switch, gate_up=False)
-    clamp_y = y_switch + 1.0
-    d_left, d_right, d_gate = nmos(sheet, clamp["w"], clamp["l"], xm + 6.0, clamp_y, gate_up=True)
+    # each column: joins inside runs, spares tied, jumpers and the Metal3 lines of inner ends
+    ends = {}
+    ring_ties = []
+    vss_ends = [(array.x(-1), 0.0, 0)]
+    for c, runs in sorted(columns.items()):
+        x = array.x(c)
+        lines = []
+        for a, b, piece in runs:
+            for r in range(a, b):
+                array.join(c, r)
+            if piece == "spare":
+                sheet.wire(1, x, joint_head(c, a, False), x, joint_head(c, b, True), STUB)
+                if a == 0:
+                    vss_ends.append((x, joint_head(c, 0, False), 1))
+                else:
+                    ring_ties.append((x, joint_head(c, b, True)))
+        for a, b, piece in runs:
+            if piece == "spare" or (a, b) != piece.runs[0]:
+                continue
+            for end, (row, top) in (("low", (piece.runs[0][0], False)), ("high", (piece.runs[-1][1], True))):
+                side = piece.ends[end]
+                y = joint_head(c, row, top)
+                at_edge = (row == 0 and not top) or (row == ROWS - 1 and top)
+                if at_edge:
+                    if side != ("top" if top else "bottom"):
+                        raise ValueError(f"column {c}: an end at the array's edge cannot reach the other channel")
+                    ends[id(piece), end] = (side, x, y, 1)
+                else:
+                    lines.append([y, -1e9 if side == "bottom" else 1e9, (id(piece), end, side)])
+            if len(piece.runs) == 2:
+                lines.append([joint_head(c, piece.runs[0][1], True), joint_head(c, piece.runs[1][0], False), None])
+        # offsets: the lines of a column that overlap in height get different ones
+        placed = []
+        for line in sorted(lines, key=lambda line: min(line[0], line[1])):
+            low, high = min(line[:2]), max(line[:2])
+            offset = next((o for o in OFFSETS if all(high + 0.6 < l or low - 0.6 > h for o2, l, h in placed if o2 == o)), None)
+            if offset is None:
+                raise ValueError(f"column {c} needs more than {len(OFFSETS)} Metal3 lines")
+            placed.append((offset, low, high))
+            xo = x + offset
+            for y in line[:2]:
+                if abs(y) < 1e8:
+                    sheet.via(1, x, y)
+                    sheet.wire(2, x, y, xo, y, 0.4)
+                    sheet.via(2, xo, y)
+            if line[2] is None:
+                sheet.wire(3, xo, line[0], xo, line[1], 0.3)
+            else:
+                key, end, side = line[2]
+                ends[key, end] = (side, xo, line[0], 3)
 
-    # tap_a: the mixed column's lower end, down to its switch
-    head_x, head_y = array.head(mixed, 0, False)
-    sheet.wire(1, head_x, head_y, head_x, y_switch + sa["w"], STUB)
-    sheet.label(1, "tap_a", head_x, y_switch + sa["w"] + 0.5)
+    # the string in order: each piece entered on the side where the one before it left
+    nets = []
+    side, previous, node = "bottom", [vss_ends, None], "vss"
+    for segment in segments:
+        for n, piece in enumerate(pieces[segment]):
+            low, high = ends[id(piece), "low"], ends[id(piece), "high"]
+            if low[0] == side:
+                entry, exit_ = low, high
+            elif high[0] == side:
+                entry, exit_ = high, low
+            else:
+                raise ValueError(f"column {piece.column} cannot be entered from the {side} channel")
+            previous[0].append(entry[1:])
+            nets.append((side, previous[0], previous[1]))
+            side = exit_[0]
+            previous = [[exit_[1:]], segment[1] if n == len(pieces[segment]) - 1 else None]
+    last_side, last_ends, _ = side, previous[0], previous[1]
 
-    # tap_b: the joint above C, down on Metal3 to its switch
-    _, joint_low = array.head(mixed, c_count - 1, True)
-    _, joint_high = array.head(mixed, c_count, False)
-    joint = (joint_low + joint_high) / 2
-    sheet.stack(1, 3, xm, joint)
-    tap_b_y = y_switch + 0.5
-    sheet.wire(3, xm, joint, xm + 0.9, joint, 0.4)
-    sheet.wire(3, xm + 0.9, joint, xm + 0.9, tap_b_y, 0.4)
-    sheet.wire(3, xm + 0.9, tap_b_y, b_left, tap_b_y, 0.4)
-    sheet.stack(1, 3, b_left, tap_b_y)
-    sheet.label(3, "tap_b", xm + 0.9, joint - 2.0)
+    # links in the channels; switch and tap nodes also go down to the bus
+    names = {segment[1] for segment in segments} | {"vss"}
+    bus_nets = {node for s in shorted for node in s} | {nodes[2] for nodes, _, _ in switches.values()}
+    drops = []
+    for side, terminals, node in nets:
+        y = array.connect(side == "top", terminals)
+        if node in bus_nets and node != "vss":
+            if side != "bottom":
+                raise ValueError(f"{node} is not in the bottom channel")
+            x = next(x for x, _, layer in terminals if layer == 3)
+            drops.append((x, y, node))
+    for node in names & bus_nets - {"vss"}:
+        if node not in {n for _, _, n in drops}:
+            raise ValueError(f"{node} has no link to the bus")
 
-    # vtap across the switches' right columns and the clamp's
-    vtap_y = y_switch + 1.5
-    for x in (a_right, b_right, d_right):
-        sheet.via(1, x, vtap_y)
-    sheet.wire(2, a_right, vtap_y, d_right, vtap_y, 0.4)
-    sheet.label(2, "vtap", (a_right + b_right) / 2, vtap_y)
-    sheet.label(1, "sel_hb", *a_gate)
-    sheet.label(1, "sel_h", *b_gate)
-    sheet.label(1, "on_hb", *d_gate)
+    # the bus under the channel, and the switches under it: trim switches from vss up, then
+    # the tap switches and the off clamp
+    by_gate = {nodes[1]: name for name, (nodes, model, values) in switches.items()}
+    by_pair = {frozenset((nodes[0], nodes[2])): name for name, (nodes, model, values) in switches.items()}
+    row = [by_pair[frozenset(s[:2])] for s in trims] + [by_gate[g] for g in ("sel_hb", "sel_h", "on_hb")]
+    left = array.x(-1) - 1.45 - 1.5
+    tallest = max(switches[name][2]["w"] / int(switches[name][2].get("ng", 1)) for name in row)
+    places, x = [], array.x(centre) - 2.4 * len(row) / 2
+    for name in row:
+        nodes, _, values = switches[name]
+        fingers = int(values.get("ng", 1))
+        columns_x = [x + 0.15 + n * (values["l"] + 0.38) for n in range(fingers + 1)]
+        places.append((name, x, [(cx, nodes[2] if n % 2 == 0 else nodes[0]) for n, cx in enumerate(columns_x)]))
+        x = columns_x[-1] + 0.15 + 1.5
+    row_left, row_right = places[0][1], x - 1.5
+    vss_pin = (left - 0.5, "vss")
+    _, _, bus_count = assign_tracks(drops + [(px, 0, net) for _, _, p in places for px, net in p]
+                                    + [(vss_pin[0], 0, "vss")], set())
+    bus_low = array.outer(False) - 0.5 - (0.6 + bus_count * TRACK)
+    base = bus_low - 0.5 - tallest
+    pins, gates = [], {}
+    for name, x, columns_x in places:
+        nodes, _, values = switches[name]
+        _, gate = switch(sheet, values, x, base)
+        height = values["w"] / int(values.get("ng", 1))
+        pins += [(cx, base + height - 0.2, net) for cx, net in columns_x]
+        gates[name] = gate
+        sheet.label(1, nodes[1], *gate)
+    sheet.shape(TGO, row_left - 0.6, base - 1.3, row_right + 0.6, base + tallest + 0.6)
+    pins.append((vss_pin[0], bus_low + 0.3, "vss"))
+    placed, _ = route_bus(sheet, pins, drops, bus_low, set(), pitch=TRACK)
+    for net, y in placed.items():
+        if net != "vss":
+            sheet.label(2, net, min(x for x, _, n in pins + drops if n == net), y)
 
-    # header: sources and n-well tie on vbat, drain to the string's top end
+    # header: sources and n-well tie on vbat, drain to the string's top end, gate on on_hb
     values = devices[header][2]
     fingers = int(values.get("ng", 1))
-    xh = array.x(total - 4)
-    yh = y_on - values["w"] / fingers - 0.45
-    sheet.pcell("pmosHV", {"w": f"{values['w']:g}u", "l": f"{values['l']:g}u", "ng": str(fingers)}, xh, yh)
-    columns = [xh + 0.15 + n * (values["l"] + 0.38) for n in range(fingers + 1)]
     height = values["w"] / fingers
-    gate = gate_contact(sheet, xh + 0.34, columns[-1] - 0.19, yh + height + 0.18, True)
-    sheet.shape(TGO, xh - 0.62, yh + height, columns[-1] + 0.53, gate[1] + 0.6)
-    sheet.shape(NWELL, xh - 0.62, yh + height, columns[-1] + 0.53, gate[1] + 0.6)
-    sources, drains = columns[0::2], columns[1::2]
-    for x in sources:
-        sheet.via(1, x, yh + height - 0.5)
-    sheet.wire(2, sources[0], yh + height - 0.5, sources[-1], yh + height - 0.5, 0.4)
+    xh = array.x(count - 4)
+    yh = base
+    sheet.pcell("pmosHV", {"w": f"{values['w']:g}u", "l": f"{values['l']:g}u", "ng": str(fingers)}, xh, yh)
+    columns_x = [xh + 0.15 + n * (values["l"] + 0.38) for n in range(fingers + 1)]
+    gate = gate_contact(sheet, xh + 0.34, columns_x[-1] - 0.19, yh - 0.18, False)
+    sheet.shape(TGO, xh - 0.62, gate[1] - 0.6, columns_x[-1] + 0.53, yh)
+    sheet.shape(NWELL, xh - 0.62, gate[1] - 0.6, columns_x[-1] + 0.53, yh)
+    sources, drains = columns_x[0::2], columns_x[1::2]
+    for sx in sources:
+        sheet.via(1, sx, yh + 0.5)
+    sheet.wire(2, sources[0], yh + 0.5, sources[-1], yh + 0.5, 0.4)
     # the tie's own nBuLay must stay 1.5 um from the one that the deck grows under the header's
     # well, so the tie sits out on a narrow strip of well
     tie_x, tie_y = xh - 2.6, yh + height / 2 - 0.5
@@ -388,38 +620,36 @@ def draw_divider():
     sheet.shape(NWELL, tie_x + 1.0, tie_y - 0.24, xh, tie_y + 1.24)
     sheet.metal(1, tie_x + 0.5, tie_y + 0.2, sources[0] + 0.08, tie_y + 0.8)
     sheet.label(1, "vbat", tie_x + 0.5, tie_y + 0.5)
-    drain_y = yh - 0.7
-    for x in drains:
-        sheet.wire(1, x, yh, x, drain_y, 0.16)
-        sheet.stack(1, 3, x, drain_y)
+    drain_y = yh + height + 0.7
+    for dx in drains:
+        sheet.wire(1, dx, yh + height - 0.2, dx, drain_y, 0.16)
+        sheet.stack(1, 3, dx, drain_y)
     sheet.wire(3, drains[0], drain_y, drains[-1], drain_y, 0.4)
 
     # the string's top end over to the right side, then down on Metal3 to the drain
-    side = array.x(total) + 2.2
-    y_top_end = array.link(last_top, last, None, x_other=side)
-    sheet.via(2, side, y_top_end)
-    sheet.wire(3, side, y_top_end, side, drain_y, 0.4)
-    sheet.wire(3, side, drain_y, drains[0], drain_y, 0.4)
+    side_x = array.x(count) + 2.2
+    y_top_end = array.connect(last_side == "top", last_ends + [(side_x, 0.0, 0)])
+    if last_side != "top":
+        raise ValueError("the string's top end is not in the top channel")
+    sheet.via(2, side_x, y_top_end)
+    sheet.wire(3, side_x, y_top_end, side_x, drain_y, 0.4)
+    sheet.wire(3, side_x, drain_y, drains[0], drain_y, 0.4)
 
-    # on_hb from the clamp's gate to the header's
-    sheet.via(1, d_gate[0], d_gate[1])
-    sheet.wire(2, d_gate[0], d_gate[1], d_gate[0], y_on, 0.4)
-    sheet.wire(2, d_gate[0], y_on, gate[0], y_on, 0.4)
-    sheet.via(1, gate[0], y_on)
+    # on_hb along the gate bars, from the clamp to the header
+    clamp = gates[by_gate["on_hb"]]
+    sheet.via(1, *clamp)
+    sheet.via(1, *gate)
+    sheet.wire(2, clamp[0], clamp[1], gate[0], gate[1], 0.4)
 
-    # substrate ring on vss
-    left = array.x(-1) - 1.45 - 1.5
-    right = side + 1.5
+    # substrate ring on vss; dummy columns and top spares tied to it
+    right = side_x + 1.5
     top = array.outer(True, 1.0)
-    bottom = min(drain_y - 0.4, a_gate[1] - 0.4, clamp_y - 0.2) - 1.5
+    bottom = base - 1.3 - 1.5
     ring(sheet, left, bottom, right, top)
-
-    # vss: B's first column, the dummies, the clamp's source
-    x, head_y = array.head(vss_column, rows - 1, True)
-    sheet.wire(1, x, head_y, x, top, STUB)
-    for c in (-1, total):
+    for c in (-1, count):
         sheet.wire(1, array.x(c), bottom, array.x(c), top, STUB)
-    sheet.wire(1, d_left, clamp_y, d_left, bottom, 0.16)
+    for x, y in ring_ties:
+        sheet.wire(1, x, y, x, top, STUB)
     sheet.label(1, "vss", left - 0.5, (top + bottom) / 2)
     return sheet
 
@@ -672,11 +902,11 @@ def assign_tracks(pins, guarded):
     return index, guards, len(tracks)
 
 
-def route_bus(sheet, bottom_pins, top_pins, y0, guarded):
+def route_bus(sheet, bottom_pins, top_pins, y0, guarded, pitch=BUS_TRACK):
     """Each net on its own Metal2 track in a channel above y0; pins below reach it on Metal1,
     pins above on Metal3. Returns the track's y of each net and the guards' (y, right end)."""
     index, guards, _ = assign_tracks(bottom_pins + top_pins, guarded)
-    placed = {net: y0 + 0.6 + k * BUS_TRACK for net, k in index.items()}
+    placed = {net: y0 + 0.6 + k * pitch for net, k in index.items()}
     for net in placed:
         xs = [x for x, _, n in bottom_pins + top_pins if n == net]
         sheet.wire(2, min(xs), placed[net], max(xs), placed[net], 0.4)
@@ -686,7 +916,7 @@ def route_bus(sheet, bottom_pins, top_pins, y0, guarded):
     for x, y, net in top_pins:
         sheet.wire(3, x, y, x, placed[net], 0.3)
         sheet.via(2, x, placed[net])
-    return placed, [(y0 + 0.6 + k * BUS_TRACK, high) for k, high in guards]
+    return placed, [(y0 + 0.6 + k * pitch, high) for k, high in guards]
 
 
 def draw_bandgap():

@@ -77,9 +77,11 @@ def state_nodes(netlist):
         cells = f.read()
     with open(os.path.join(ROOT, "circuits", "kosdip_afe.spice")) as f:
         afe = f.read()
-    nets, instances = set(), []
+    nets, instances, pins = set(), [], set()
     for line in afe.splitlines():
         fields = line.split(";")[0].split()
+        if fields[:2] == [".subckt", "kosdip_afe"]:
+            pins.update(fields[2:])
         if not fields or not fields[0].upper().startswith("X"):
             continue
         ports = [a for a in fields[1:] if "=" not in a]
@@ -87,7 +89,9 @@ def state_nodes(netlist):
             continue
         nets.update(ports[:-1])
         instances.append((fields[0].lower(), ports[-1]))
-    out = [f"xafe.{n}" for n in sorted(nets - {"vss", "vbat", "vdd", "rst_n", "on", "sel", "latch", "cap", "flag", "flag_b"})]
+    if not pins:
+        raise BenchError("circuits/kosdip_afe.spice: no .subckt kosdip_afe line")
+    out = [f"xafe.{n}" for n in sorted(nets - pins)]
     for instance, cell in instances:
         found = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", cells, re.M | re.S)
         if not found:

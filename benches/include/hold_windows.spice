@@ -25,7 +25,7 @@ Vlo lo 0 0
 
 * settle = 64
 Xseq clk rst_seq strobe hold lo vdd lo lo lo lo lo lo flag on sel latch cap busy kosdip_seq_dig
-Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b kosdip_afe
+Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
 .ic v(flag)={f0*vdd} v(flag_b)={(1-f0)*vdd}
 
 * KLU: the same trips as Sparse, and faster as the extracted core grows

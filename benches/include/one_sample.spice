@@ -1,9 +1,6 @@
-* one_sample.spice: the whole circuit with the sequencer for one cold sample: the cell at
-* {vbat} through 100 ohm, a 1 MHz clock and a 200 ns strobe at 10.3 us through 100 ohm with
-* 5 ns edges, the chip reset released at 1.2 us, hold low, settle from the parameters s7..s0
-* (default 64). Shared by the startup, charge and sleep benches. The run starts with every
-* node at 0 V (tran ... uic) and both supplies rising over the first microsecond: a power-on,
-* after which the monitor sits off until the strobe.
+* one cold sample: strobe at 10.3 us, chip reset released at 1.2 us, settle from s7..s0
+* the run starts with every node at 0 V (tran uic) and both supplies rising over the first
+* microsecond, so the monitor powers on and sits off until the strobe
 .param s7=0 s6=1 s5=0 s4=0 s3=0 s2=0 s1=0 s0=0
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vcell cell 0 pwl(0 0 1u {vbat})
@@ -24,4 +21,4 @@ Vs2 n2 0 {s2*vdd}
 Vs1 n1 0 {s1*vdd}
 Vs0 n0 0 {s0*vdd}
 Xseq clk rst_n strobe lo n7 n6 n5 n4 n3 n2 n1 n0 flag on sel latch cap busy kosdip_seq_dig
-Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b kosdip_afe
+Xafe vbat 0 vdd rst_n on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
