@@ -29,9 +29,11 @@ lag: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml trip --corner tt --samples 0 --at ramp_scale=1,0.25 --out $(LAG) -j 2
 	python3 benches/post.py lag $(LAG)/spec/trip/tt_ramp_scale_1.0 $(LAG)/spec/trip/tt_ramp_scale_0.25
 
-# the drawn core, from the kit's PCells (PYTHON_EXE has the klayout module)
+# the drawn core, from the kit's PCells (PYTHON_EXE has the klayout module); the PCell library
+# preprocesses its modules into fixed names under TMPDIR, so each build gets its own
 gds:
-	$(PYTHON_EXE) layout/core.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py
 
 # the drawn core extracted, then its rhigh units joined for the whole-circuit benches
 reduced: gds
