@@ -63,7 +63,7 @@ test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-.PHONY: vref-seeds crossings
+.PHONY: vref-seeds crossings trip-seeds
 
 SWEEP_OUT ?= build/signoff
 SWEEP_JOBS ?= 2
@@ -75,6 +75,22 @@ vref-seeds: $(COSIM) reduced
 	  --out $(SWEEP_OUT)/vref-seeds -j 2
 	signoff sim sweeps/vref-seeds.toml vref --corner slow_cold,fast_hot --samples 5 --at vbat=1.6 \
 	  --out $(SWEEP_OUT)/vref-seeds-corners -j 2
+
+# the untrimmed trip bench over 30 seeds at tt, outside CI; every seed runs even when one fails
+trip-seeds: $(COSIM) reduced
+	signoff sim signoff/kosdip.toml trip --corner tt --samples 30 --out $(SWEEP_OUT)/trip-seeds \
+	  -j $(SWEEP_JOBS)
+
+# the trim bench's rows at their corners and seeds, and the trimmed falling trip over 30 seeds
+# at tt; outside CI, since with them .ci/run would pass its 180 CPU-minutes (signoff/pending)
+.PHONY: trim-check trim-seeds
+trim-check: $(COSIM) reduced
+	signoff sim sweeps/trim.toml trim --corner tt,slow_cold,fast_hot --samples 3 \
+	  --out $(SWEEP_OUT)/trim-check -j $(SWEEP_JOBS)
+
+trim-seeds: $(COSIM) reduced
+	signoff sim sweeps/trim.toml trim --corner tt --samples 30 \
+	  --out $(SWEEP_OUT)/trim-seeds -j $(SWEEP_JOBS)
 
 # each crossing with the benches of the blocks it stresses, outside CI; every case runs even
 # when one before it fails, and the target fails if any did
