@@ -2,11 +2,13 @@
 
 python3 doc/plots.py [RUN]   RUN defaults to build/signoff/kosdip
 
-The PNGs are generated files: each names this script and its run folder in its metadata, and is
-drawn again whenever the datasheet's figures are taken from a new run.
+The PNGs are generated files: each names this script, its run folder within the clone that made
+it and that clone's commit in its metadata, and is drawn again whenever the datasheet's figures
+are taken from a new run.
 """
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -56,11 +58,27 @@ def runs(bench_dir, corner, samples):
     return out
 
 
+def source(run):
+    """The run folder relative to the clone that made it, and that clone's commit; never a
+    machine path."""
+    for top in [run, *run.parents]:
+        if (top / ".git").exists():
+            break
+    else:
+        raise RunError(f"{run}: not inside a git clone, so its commit is unknown")
+    commit = subprocess.run(["git", "-C", str(top), "describe", "--always", "--dirty", "--abbrev=7"],
+                            capture_output=True, text=True)
+    if commit.returncode != 0 or not commit.stdout.strip():
+        raise RunError(f"{top}: git describe failed")
+    return f"{run.relative_to(top)} at commit {commit.stdout.strip()}"
+
+
 def save(fig, name, run):
     path = ROOT / "doc" / name
-    fig.savefig(path, dpi=100, metadata={"Software": "doc/plots.py", "Source": str(run)})
+    origin = source(run)
+    fig.savefig(path, dpi=100, metadata={"Software": "doc/plots.py", "Source": origin})
     plt.close(fig)
-    print(f"wrote {path.relative_to(ROOT)} from {run}")
+    print(f"wrote {path.relative_to(ROOT)} from {origin}")
 
 
 def trip_plot(run):

@@ -14,9 +14,8 @@ Change: (1) reset PMOS w=0.5u l=2u (all four), clocked tail w=1u l=1u; (2) clock
 w=0.5u l=1u, latch inputs w=2u l=1u, regenerative pairs and output inverters w=0.5u l=0.5u.
 Reset of x and y still takes about 30 ns (0.5 us available between decisions in hold mode).
 
-Run: scratch comparator folder, c1_tt_2.2_-1_100.sp, c1_tt_2.2_1_50.sp,
-c1_fast_hot_2.8_1_20.sp, c1_slow_cold_1.41_-1_100.sp; offset seeds off_tt_s1..10 and
-offdn_tt_s1..10 (schematic).
+Run: the comparator alone at tt with 100 and 50 ns edges, fast_hot with 20 ns and slow_cold
+with 100 ns, and ten offset seeds at tt, schematic. The decks were not kept.
 
 Result, averaged over a 2 us decision period (before, after 1, after 2): tt 100 ns edges 688,
 541, 491 nA; tt 50 ns edges 569, 498, 466 nA; fast_hot 20 ns edges 605, 580, 504 nA;

@@ -16,8 +16,8 @@ nodes are tied to vss while the monitor is off. They are off while it is on. The
 stack nodes p, q and lt are not clamped; they are small and sit between devices that are off.
 Their decay was not measured again.
 
-Run: `signoff sim signoff/kosdip.toml ramp trip --corner tt` (schematic comparator, extracted
-core), then every row of CI's run at the three corners.
+Run: `signoff sim signoff/kosdip.toml ramp trip --corner tt` at commit e996b69 (schematic
+comparator, extracted core), then every row of CI's run at the three corners.
 
 Result: at tt the ramp gives 0 toggle errors and the trip bench 1.5992 V falling and 1.6816 V
 rising, as before the clamps; CI met every comparator row at the three corners.

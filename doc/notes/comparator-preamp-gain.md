@@ -14,8 +14,8 @@ loads (higher Vov, 60 um^2 diodes: less offset from the loads). The ratio is a w
 between devices of one type, length and gate voltage, so it does not move with corner; a stays
 well below 1 (mismatch moves it by about 1%), so the preamplifier never latches by itself.
 
-Run: scratch comparator folder, c1_tt_2.2_1_50.sp, c1_slow_cold_1.41_-1_100.sp,
-c1_fast_hot_2.8_1_20.sp (one decision each, schematic).
+Run: the comparator alone, one decision each at tt (2.2 V), slow_cold (1.41 V) and fast_hot
+(2.8 V), schematic. The decks were not kept.
 
 Result: gain 27.8 at tt, 29.3 at slow_cold (1.41 V), 26.1 at fast_hot (2.8 V). Cost: the
 preamplifier's differential time constant is about 2 us (-3 dB at 76 kHz: load gate area times the raised

@@ -11,4 +11,5 @@
 - Change: the core bench takes pbias from 200 nA into a unit PMOS diode (sg13_hv_pmos w=4u
   l=8u) in the deck, as its title line says, and the row gives the reason why {vdd} is unused.
 - Result: the row passes at tt, slow_cold and fast_hot with 5 seeds each, trip_v from 1.570 to
-  1.624 V on the extracted core (run build/signoff/helperB-core, SIGNOFF PASS).
+  1.624 V on the extracted core (`signoff run signoff/kosdip_core.toml` at commit 72c66bb, SIGNOFF
+  PASS).

@@ -41,7 +41,8 @@ covered by the benches above.
 
 Every run is nominal, made by `signoff sim sweeps/crossings.toml BENCHES --corner NAME
 --samples 0` (what `make crossings` runs). The netlist changed while the runs went on, so each
-row says which it used:
+row says which it used. The rows marked E2, K use the netlist of commit 271fe79 and can be
+repeated from it; the others ran on netlists of the days before, which were not all committed:
 
 - S: every block as schematic.
 - E1: bandgap and divider extracted (capacitance only), each rhigh unit an element of its own.

@@ -11,8 +11,7 @@ sqrt((1 - kA) / (kA N)) = 0.081 of it.
 Change: units w=2.5u l=12u (30 um^2; 10080 um^2 in all). The string stays at 2.29 Mohm (the
 squares are the same) and the counts (336, taps at 100 and 105) are unchanged.
 
-Run: scratch comparator folder, divmm_s1.sp to divmm_s15.sp (seeds 1 to 15, tt, 2.2 V,
-schematic).
+Run: the divider alone, seeds 1 to 15, tt, 2.2 V, schematic. The decks were not kept.
 
 Result: sigma(kA)/kA = 0.090%, sigma(kB)/kB = 0.079% (15 seeds). Cost: the rhigh's own
 capacitance slows the tap: vtap is 0.043 mV from final 5 us after on at slow_cold, 1.45 V

@@ -32,8 +32,8 @@ less than the kit's filler (Metal2 9 %, Metal3 12 % of fill), so it stays off.
 Note that no free site is left for antenna diodes once detailed routing starts. The route has
 needed none so far.
 
-Run: `make flow`, and the minimal deck with density rules on, by hand, on each attempt's
-layout. The maximal deck was run once by hand on the filled layout to check the fill's own
+Run: `make flow` at commit e8601b7, and the minimal deck with density rules on, by hand, on
+each attempt's layout (the earlier attempts were not kept). The maximal deck was run once by hand on the filled layout to check the fill's own
 width and space rules.
 
 Result: the filled sequencer has no marker in the minimal deck (with density rules) or in the

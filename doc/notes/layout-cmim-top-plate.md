@@ -11,4 +11,5 @@
   0.47 um short of the plate.
 - Change: the script reads the plate's extent from the PCell and runs the strip 0.5 um into
   it, then down past the bottom plate to a Metal5 island with a TopVia1.
-- Result: DRC clean and LVS match on the bandgap (run build/signoff/helperB-core).
+- Result: DRC clean and LVS match on the bandgap (`signoff run signoff/kosdip_core.toml` at
+  commit 72c66bb).

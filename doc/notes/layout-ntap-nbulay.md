@@ -12,4 +12,4 @@
   1.48 um high, too narrow for the deck to grow nBuLay in. In the bandgap, whose PMOS rows sit
   in one wide well, every tie is placed at least 1.3 um inside the well's edge, so that its
   nBuLay lies inside the grown one and merges with it.
-- Result: DRC clean on both cells (run build/signoff/helperB-core).
+- Result: DRC clean on both cells (`signoff run signoff/kosdip_core.toml` at commit 72c66bb).

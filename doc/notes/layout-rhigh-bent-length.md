@@ -11,4 +11,4 @@
   centre line (its leff adds 2 weff / 1.85 + ps a bend), so the extracted resistors have an
   effective length of 690.5 um, 1.4% under the schematic's. They set the start-up's release
   current and the preset pull-down, where that does not matter.
-- Result: LVS match on the bandgap (run build/signoff/helperB-core).
+- Result: LVS match on the bandgap (`signoff run signoff/kosdip_core.toml` at commit 72c66bb).

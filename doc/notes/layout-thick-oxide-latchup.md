@@ -11,4 +11,4 @@
   300 um long.
 - Change: one ThickGateOx rectangle over each row, an ntap1 beside every PMOS (on its own
   bulk net) and a ptap1 beside every long NMOS and after every fourth short one.
-- Result: DRC clean on the bandgap (run build/signoff/helperB-core).
+- Result: DRC clean on the bandgap (`signoff run signoff/kosdip_core.toml` at commit 72c66bb).

@@ -16,7 +16,7 @@ and the runs after the change).
   on. on_h stayed at 0, so the monitor did not start.
 - Change: weak cross-coupled keepers, two stacked sg13_hv NMOS w=0.3u l=2u from y to vss gated
   by x, and the same from x gated by y, so that x high holds y at 0 with or without vdd. They
-  were first tried on a scratch copy of the cells and are now in circuits/ls_up.spice.
+  are in circuits/ls_up.spice.
 - Run: the vbat_first bench through `signoff sim sweeps/crossings.toml vbat_first --corner
   tt,slow_cold,fast_hot,tt_high_lowvdd,ff_hot_low --samples 0`, with the keepers in the block and
   the extracted core, and the ramp at tt with vbat 2.8 V and vdd 1.08 V (`signoff sim

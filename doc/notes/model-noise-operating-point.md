@@ -16,8 +16,9 @@
   ground, vntol = 1e-4 and abstol = 1e-10; a pivoting setting and the plain one follow if that
   fails. The bench fails unless the deck's vref lies within 1 mV of the transient's and on_h,
   latch_h and sel_h are where they belong.
-- Run: the noise decks of the twelve runs in build/signoff/model-final by hand with each
-  setting, then the bench (build/signoff/model-final2).
+- Run: the noise decks of the model bench's twelve runs (three corners, nominal and seeds 1 to
+  3) by hand with each setting (those copies were not kept), then `signoff sim
+  signoff/kosdip.toml model --corner tt,slow_cold,fast_hot --samples 3` at commit 9b765a7.
 - Result: the first setting converged in all twelve, vref within 0.25 mV of the transient's.
   The 1 Tohm shunts draw 0.5 pA at 0.5 V, nothing beside the branch currents. The divider tap
   shows 80 to 100 nV/rtHz at 1 kHz, the thermal noise of its source resistance (about 470

@@ -20,8 +20,9 @@
   taps are read and the search starts. The search steps shrink by 1.4 per decision, not 2, so
   that a decision that the preamplifier's memory got wrong can be undone by later ones, and the
   offset is taken from the inputs read back at each latch edge, not from the intended ones.
-- Run: model bench at tt, slow_cold and fast_hot, nominal and seeds 1 to 3
-  (build/signoff/model-a to model-g for the steps above, model-final2 for the final schedule).
+- Run: model bench at tt, slow_cold and fast_hot, nominal and seeds 1 to 3. The steps above
+  were drafts of the bench that were not kept; the final schedule is `signoff sim
+  signoff/kosdip.toml model --corner tt,slow_cold,fast_hot --samples 3` at commit 9b765a7.
 - Result: the applied inputs agreed with the intended ones within 0.3 mV, the searches ended
   with decisions both ways in all twelve runs, and the model's falling trip lay 0.7 to 3.0 mV
   above the transistors' (results in the model records note).

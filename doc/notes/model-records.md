@@ -57,9 +57,8 @@ white noise from vref, band-limited by the preamplifier (about 76 kHz), dominate
 
 ## Results in CI's set
 
-`signoff sim signoff/kosdip.toml model --corner tt,slow_cold,fast_hot --samples 3 -j 3`, run
-folder build/signoff/model-final2. The model_trip row was met at every run, and model_offset_tt
-at tt.
+`signoff sim signoff/kosdip.toml model --corner tt,slow_cold,fast_hot --samples 3 -j 3` at
+commit 9b765a7. The model_trip row was met at every run, and model_offset_tt at tt.
 
 | run | model (V) | transistors (V) | error (mV) | vref (V) | kA | Vos (mV) | noise (uV) | run (s) |
 |---|---|---|---|---|---|---|---|---|

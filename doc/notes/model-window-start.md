@@ -13,6 +13,6 @@
   flagged at tt seed 3, where vref rose by 3 mV after a 17 mV rise of the cell, and with the
   comparator fault (a 4.9 mV offset, a rise of 28 mV).
 - Run: model bench at tt, slow_cold and fast_hot, nominal and seeds 1 to 3, and at tt with the
-  comparator fault (build/signoff/model-d-slow_cold, model-g-tt, model-final2, and
-  build/model-fault-repo).
+  comparator fault applied to a copy (`signoff sim signoff/kosdip.toml model --corner
+  tt,slow_cold,fast_hot --samples 3` at commit 9b765a7; the drafts before it were not kept).
 - Result: every window started unflagged and toggled at its 10th to 12th decision.

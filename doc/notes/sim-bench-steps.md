@@ -8,8 +8,8 @@ Change: startup 100 ns, ramp, sleep and core 250 ns. The start-up fault now aims
 one run (startup_iref_slow, slow_cold without mismatch) where it had rerun the nine seeded runs
 of startup_iref.
 
-Run: each bench alone at one corner with both steps (`signoff sim`, samples 0, run folders
-build/signoff/lead-*).
+Run: each bench alone at one corner with both steps, `signoff sim signoff/kosdip.toml BENCH
+--corner CORNER --samples 0` at commit e8601b7 and at its parent with the finer steps.
 
 | bench | corner | points, old step | points, new step | figures |
 |---|---|---|---|---|

@@ -16,7 +16,7 @@ event. The cause inside XSPICE was not followed further.
 The benches keep the analog clock through 100 ohm, with which the trip and decide benches ran
 through at every corner.
 
-Runs: scratch decks speed_sparse, speed_klu and speed_dclk (build/helperA), and the trip bench
-with the d_osc clock at tt, slow_cold and fast_hot on the extracted core (their folders were
-reused by later runs) and at tt on the schematic (build/signoff/helperA-tripv2 with Sparse,
-build/signoff/helperA-ntt-S with KLU), session's ngspice.
+Runs: three copies of a 90 us hold-mode deck (Sparse, KLU, and KLU with the d_osc clock), and
+the trip bench with the d_osc clock at tt, slow_cold and fast_hot on the extracted core and at
+tt on the schematic with Sparse and with KLU. None of these decks was kept; the trip bench as
+committed at 9be141b has the analog clock.

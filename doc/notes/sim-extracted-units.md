@@ -1,8 +1,8 @@
 # Extracted core: every rhigh unit a device again
 
 With the drawn bandgap and divider in the models configuration, the charge bench at tt took
-181 s against 32 s on the schematic (`signoff sim signoff/kosdip.toml charge --corner tt`, run
-side by side with `--schematic`). Magic's extraction gives each drawn rhigh unit its own device,
+181 s against 32 s on the schematic (`signoff sim signoff/kosdip.toml charge --corner tt` at
+commit 72c66bb, run side by side with `--schematic`). Magic's extraction gives each drawn rhigh unit its own device,
 which undoes the merging that the schematic does for simulation (see sim-resistor-units.md):
 about 550 units, 44 dummy npn13G2 and 18 dummy rhigh units, the input pair and other wide MOS as 10 um
 fingers, and about 2,900 coupling capacitors, most of them under 0.2 fF.

@@ -13,5 +13,6 @@
   rail rising over the first microsecond, a power-on; the strobe comes 9 us later, with the
   monitor settled off. The decide bench presets the flag latch by .ic, which uic keeps. This is
   also what the specification asks of a cold sample: every node discharged.
-- Run: charge bench, tt, seeds 1 to 3; startup bench, tt, seeds 1 to 3 (`signoff sim`).
+- Run: `signoff sim signoff/kosdip.toml charge startup --corner tt --samples 3` on the schematic
+  netlists of commit 567507f.
 - Result: all six ran: 0.223 to 0.231 nC per sample; vref settling 19.4 to 20.5 us.

@@ -15,8 +15,8 @@ mirror, the Q1 node. The configuration runs gear integration with reltol 1e-4 an
 (1 fF on every node, far below the 20 to 50 fF wire loads). reltol 1e-3, with or without xtrtol
 7, halves the cost of the first 100 us but stopped the hold-mode trip bench at the Q1 units at
 tt, slow_cold and fast_hot, so it is not used. gmin 1e-11, abstol 1e-11, vntol 1e-5, maxord 1,
-itl4 100 and trap integration each moved the stop without removing it (scratch runs of the first
-cut, not kept).
+itl4 100 and trap integration each moved the stop without removing it (runs of the first cut,
+whose decks were not kept).
 
 What runs now is the configuration's `method=gear reltol=1e-4 cshunt=1e-15`. CI's runs of every
 bench at tt, slow_cold and fast_hot complete with it; a run that stops gives no figure and its

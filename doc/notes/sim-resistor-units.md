@@ -14,6 +14,7 @@
   kit's model, the resistance of 0.059 um of body, so each element keeps its units' resistance
   and temperature coefficient; mismatch is drawn on the element's whole area. The drawn layout
   keeps the units. Divider: 336 instances to 36; bandgap: 211 to 22.
-- Run: the first 90 us of the ramp bench at tt before and after (scratch lead/ts, x_1, x_3).
+- Run: the first 90 us of the ramp bench at tt before and after, in copies of its deck that
+  were not kept.
 - Result: 83 s to 21 s and 130 s to 24 s. The bandgap's phase margin moved from 63.6 to 69.2 deg at
   tt (stab bench): the elements lump the resistors' distributed capacitance at their ends.

@@ -2,8 +2,8 @@
 
 The sleep bench (one sample, then the mean cell current from 200 to 300 us after on falls,
 checked against the next 100 us, gmin 1e-15) was run at the fast corner over 0, 27 and 70 C and
-a cell of 1.45, 2.2 and 2.8 V by `make sleep-sweep` (extracted core with its rhigh units joined,
-nominal, session's ngspice). The specification's row sits at the last corner of the table.
+a cell of 1.45, 2.2 and 2.8 V by `make sleep-sweep` at commit 38826df (extracted core with its
+rhigh units joined, nominal). The specification's row sits at the last corner of the table.
 
 | temperature | 1.45 V | 2.2 V | 2.8 V |
 |---|---|---|---|

@@ -3,15 +3,14 @@
 2026-12-22, extracted bandgap, stab bench.
 
 - Seen: on signoff's own extraction of the first bandgap layout, the stab bench ran at tt
-  (phase margin 56.7 deg, run build/signoff/helperB-stab) but stopped at slow_cold with "the
-  operating point is not the settled one (transient vref 0.500746 V)" (run
-  build/signoff/helperB-stabsc). Dynamic gmin stepping, true gmin stepping and source stepping
+  (phase margin 56.7 deg) but stopped at slow_cold with "the operating point is not the settled
+  one (transient vref 0.500746 V)" (`signoff sim signoff/kosdip.toml stab --corner
+  tt,slow_cold` on the first layout, which was not committed). Dynamic gmin stepping, true gmin stepping and source stepping
   failed, and ngspice's transient operating point fell to the state with every node near 0 V
   (vref -2 uV, pbias 3 mV, from a copy of that deck that prints them). More gmin and source
   steps (gminsteps and srcsteps 200, itl6 500) failed as well.
 - On the reduced netlist that layout/reduce.py writes for the whole-circuit benches, the same
-  bench stopped at tt with "singular matrix: check node xbg.net_433_3_n51" (run
-  build/signoff/helperB-stab2). Magic gives the body of every rhigh unit a node that only
+  bench stopped at tt with "singular matrix: check node xbg.net_433_3_n51" (the same command). Magic gives the body of every rhigh unit a node that only
   capacitors touch (217 in the bandgap, 350 in the divider); signoff's extraction ties each to
   ground through 1e15 ohm (its Rfloat lines), and the reduced netlist leaves them out.
 - Cause of the slow_cold failure (suspected, not shown): the bench sets nodesets only on the
@@ -20,7 +19,8 @@
   decks), the operating point was found at tt and slow_cold alike: see
   layout-amplifier-input-capacitance.md for the figures.
 - On the final layout (layout-amplifier-input-capacitance.md) the full extraction found the
-  settled point at slow_cold too: 53.4 deg (run build/signoff/helperB-stabfullsc). Whether it
+  settled point at slow_cold too: 53.4 deg (the stab bench on signoff's own extraction at commit
+  72c66bb, from a copy of the configuration without the `extracted` key). Whether it
   does is a matter of luck while the bench relies on nodesets on a few nets.
 - Change: the whole-circuit benches now simulate the reduced extraction (layout/reduce.py, see
   sim-extracted-units.md), in which every net of the bandgap is named and gets its nodeset. A

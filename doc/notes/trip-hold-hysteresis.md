@@ -15,7 +15,8 @@
 - Change: the fine window reaches 40 mV back from the coarse figure (2 mV beyond it), and
   benches/post.py refuses a trip found within the first 8 decisions of a fine ramp (a test gives
   it a toggle 3 decisions into the ramp).
-- Run: trip bench, tt, `make hold` (signoff sim, the session's ngspice).
+- Run: the trip bench of that time at tt; its deck and the make target that ran it were replaced
+  by the hold-mode windows and were not kept.
 - Result: falling trip 1.5993 V, rising 1.6812 V, hysteresis 81.8 mV, matching the taps. The
   comparator's kickback on vref (2 Mohm, tau about 0.8 us) was the first suspect; these figures
   show it does not add hysteresis that the bench can see.

@@ -7,7 +7,7 @@ from 15 mV above the predicted falling trip to 15 mV below it, at 1 mV a decisio
 decisions, then 0.5 mV a decision from +7 to -9 mV, then 1 mV a decision. The rising window runs
 from 20 mV below the predicted rising trip to 15 mV above it, at 1 mV a decision for 14
 decisions, then 0.5 mV a decision to +12 mV, then 1 mV a decision. The slow parts cover the
-trips of the five seeds at tt (build/signoff/helperA-final-seeds), which lay from 2.2 mV below to
+trips of the five seeds at tt (`signoff sim signoff/kosdip.toml trip --corner tt --samples 5`), which lay from 2.2 mV below to
 4.3 mV above the falling prediction and from 0.1 to 7.1 mV above the rising one.
 
 The preamplifier lags a ramp in proportion to its rate, and on the extracted core vref also
@@ -38,9 +38,9 @@ Both benches step at most 250 ns and use KLU. At tt and slow_cold on the extract
 bench with a 20 ns ceiling and with Sparse gave the same trips to 0.3 uV (tt: 1.5992426 V and
 1.6815851 V; slow_cold: 1.6020523 V and 1.6845157 V).
 
-Runs (session's ngspice, nominal): `make lag` into build/signoff/helperA-lag3 (extracted core,
-rhigh units joined), build/signoff/helperA-lag (schematic, the first window design with a 0.5 us
-jump to each window), the decide bench in build/signoff/helperA-final-decide-tt, and the step and
-solver checks in build/signoff/helperA-s20tt, -s20slow_cold, -sptt and -spsc against -n4tt and
--fslow_cold (made before the slow parts were widened to the boundaries above, with the trips
-inside both).
+Runs, nominal sample: `make lag` at commit 9be141b (extracted core, rhigh units joined), and
+`signoff sim signoff/kosdip.toml decide --corner tt --samples 0` at the same commit. The
+schematic rows came from an earlier window design with a 0.5 us jump to each window, and the
+step and solver checks from copies of the trip deck with a 20 ns ceiling or with Sparse, made
+before the slow parts were widened to the boundaries above (the trips lay inside both); neither
+deck was kept.

@@ -14,8 +14,8 @@
   window (to the predicted trip plus 60 mV in 5 us, plus 27 mV in 5 us, plus 15 mV in 6 us),
   and the jump from the falling toggle to the rising window takes 4 us. post.py now finds each
   window where the cell reaches its start and requires the flag to hold on the way.
-- Run: trip bench at tt, slow_cold and fast_hot (build/signoff/helperA-final-trip-*), extracted
-  core (rhigh units joined), nominal, session's ngspice.
+- Run: `signoff sim signoff/kosdip.toml trip --corner tt,slow_cold,fast_hot --samples 0` at
+  commit 9be141b, extracted core (rhigh units joined).
 - Result: on the way to the falling window, the cell stayed at least 16.8, 16.0 and 18.4 mV above
   the momentary trip (vref over the tap A ratio) at tt, slow_cold and fast_hot, and the windows
   toggled after 23 to 29 decisions. The trips were 1.5992, 1.6020 and 1.6030 V falling and

@@ -9,7 +9,8 @@ comparator's offset is not in it.
 
 The figures in the first two sections are from the schematic (the runs came before the core's
 layout keys), made by the two `signoff sim` commands that `make vref-seeds` runs
-(sweeps/vref-seeds.toml, bench benches/vref.sp), run by hand with their own output folders:
+(sweeps/vref-seeds.toml, bench benches/vref.sp), with the schematic netlists of commit 271fe79
+and `--schematic`:
 
     signoff sim sweeps/vref-seeds.toml vref --corner tt --samples 30 --at vbat=1.6 -j 2
     signoff sim sweeps/vref-seeds.toml vref --corner slow_cold,fast_hot --samples 5 --at vbat=1.6 -j 2
