@@ -33,7 +33,7 @@ Rt3 t3_s t3 2k
 Rt4 t4_s t4 2k
 
 .control
-save v(vbat) v(rail) v(vref) v(tap_a) v(tap_b) v(t0) v(t1) v(t2) v(t3) v(t4)
+save v(vbat) v(rail) v(vref) v(tap_a) v(tap_b) v(t0) v(t1) v(t2) v(t3) v(t4) v(xdiv.tr0) v(xdiv.tr1) v(xdiv.tr2) v(xdiv.tr3) v(xdiv.tr4)
 * a 500 ns largest step gives the figures of a 250 ns one to the digits printed, in 80% of the time
 tran 500n 760u uic
 
@@ -77,6 +77,31 @@ while c < 32
 end
 let fall = vr / ka
 let rise = vr / kb
+
+* each switch at code 31, where all are on: its drop over that of one unit, which is its
+* on-resistance (with its group beside it) as a share of a step's resistance; tap A lies 7 units
+* above tap B
+let tm = 120e-6 + 32 * 20e-6 - 50e-9
+meas tran unit_a find v(tap_a) at=$&tm
+meas tran unit_b find v(tap_b) at=$&tm
+let unit_v = (unit_a - unit_b) / 7
+meas tran n0 find v(xdiv.tr0) at=$&tm
+meas tran n1 find v(xdiv.tr1) at=$&tm
+meas tran n2 find v(xdiv.tr2) at=$&tm
+meas tran n3 find v(xdiv.tr3) at=$&tm
+meas tran n4 find v(xdiv.tr4) at=$&tm
+let drops = vector(5)
+let drops[0] = n0 - n1
+let drops[1] = n1 - n2
+let drops[2] = n2 - n3
+let drops[3] = n3 - n4
+let drops[4] = n4
+let c = 0
+while c < 5
+  let ron_pct = 100 * drops[c] / unit_v
+  echo "switch_ron_pct = $&ron_pct"
+  let c = c + 1
+end
 
 * every step of both trips, then the range from code 16 and the hysteresis at every code
 let c = 0
