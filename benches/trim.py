@@ -124,6 +124,28 @@ def check_search(steps, start):
     raise BenchError(f"the search ended at code {code} without the flag")
 
 
+def check_cold(colds, search_code):
+    """The code confirmed from cold, from the checks' decisions as (try, code, flag): each try
+    restarts the monitor at one code, from the search's code up, and ends at its first set or
+    after HOLD decisions without one."""
+    if not colds:
+        raise BenchError("no decisions in the check from cold")
+    tries = {}
+    for k, code, flag in colds:
+        tries.setdefault(k, []).append((code, flag))
+    if sorted(tries) != list(range(1, len(tries) + 1)):
+        raise BenchError(f"the checks from cold are numbered {sorted(tries)}")
+    for k in sorted(tries):
+        steps = tries[k]
+        if any(code != search_code + k - 1 for code, _ in steps):
+            raise BenchError(f"check {k} from cold was not all at code {search_code + k - 1}")
+        flags = [flag for _, flag in steps]
+        last = k == len(tries)
+        if any(flags[:-1]) or (flags[-1] and not last) or (not flags[-1] and (last or len(flags) != HOLD)):
+            raise BenchError(f"check {k} from cold gave flags {flags}")
+    return search_code + len(tries) - 1
+
+
 def window_centre(pred_window, pred_found):
     """Where the window's trip is expected: the target at 27 C, moved by the change of vref over
     tap A's ratio from the search to the window's run."""
@@ -249,7 +271,21 @@ def analyse(folder, second):
             raise BenchError(f"decision {j}: code {code} and flag {flag} simulated, {at:g} and {flagged:g} logged")
         if abs(cell - CELL_V) > 1e-3:
             raise BenchError(f"decision {j}: the cell was {cell:.4f} V, not {CELL_V:.4f} V")
-    found = check_search([(code, flag) for _, _, flag, code in search], start)
+    search_code = check_search([(code, flag) for _, _, flag, code in search], start)
+
+    # the checks from cold, in the same table after the search
+    cold_keys = [(i, *need(r, ["code", "flagged", "latch"], "cold")) for k, i, r in lines if k == "cold"]
+    for i, code, flagged, latch in cold_keys:
+        hit = [d for d in decisions[len(logged):] if abs(d[0] - latch) < 0.1e-6]
+        if len(hit) != 1:
+            raise BenchError(f"check {i:g} from cold: no decision in search.dat at {latch*1e6:.3f} us")
+        edge, cell, flag, at = hit[0]
+        if at != code or flag != flagged:
+            raise BenchError(f"check {i:g} from cold: code {at} and flag {flag} simulated, {code:g} and {flagged:g} logged")
+        if abs(cell - CELL_V) > 1e-3:
+            raise BenchError(f"check {i:g} from cold: the cell was {cell:.4f} V, not {CELL_V:.4f} V")
+    found = check_cold([(int(i), int(code), int(flagged)) for i, code, flagged, _ in cold_keys], search_code)
+    last_cold = cold_keys[-1][3]
     if found != need(found_line, ["code"], "found")[0]:
         raise BenchError(f"the search found code {found}, the deck logged {found_line['code']:g}")
     f_vbat, f_tap_a = need(found_line, ["vbat", "tap_a"], "found")
@@ -263,7 +299,7 @@ def analyse(folder, second):
         rest = table_decisions(window_tab)
     else:
         w_vref, w_vbat, w_tap_a = vref, f_vbat, f_tap_a
-        rest = decisions[len(logged):]
+        rest = [d for d in decisions[len(logged):] if d[0] > last_cold + 0.1e-6]
     for name, (v, b, a) in (("found", (vref, f_vbat, f_tap_a)), ("window's", (w_vref, w_vbat, w_tap_a))):
         if not (0.3 < v < 0.7 and 1.3 < b < 2.0 and 0.1 * b < a < 0.6 * b):
             raise BenchError(f"the {name} vref {v:.4f} V, cell {b:.4f} V and tap A {a:.4f} V predict no trip")
@@ -288,7 +324,8 @@ def analyse(folder, second):
     fall, step, _ = measure.window_trip(window, "fall", centre + BOTTOM_MV * 1e-3 - tol,
                                         centre + TOP_MV * 1e-3 + tol, LEAD)
     return {
-        "fall": fall, "step": step, "found": found, "predicted": predicted, "start": start,
+        "fall": fall, "step": step, "found": found, "search_code": search_code, "cold_tries": len({k for k, *_ in cold_keys}),
+        "predicted": predicted, "start": start,
         "vref": vref, "ratio": ratio_zero, "pred_found": pred_found, "pred_window": pred_window,
         "window_vref": w_vref, "search_decisions": len(logged), "decisions": len(decisions) + (len(rest) if second else 0),
     }
@@ -328,7 +365,9 @@ def main():
 
     predicted = LAST_CODE + 1 if result["predicted"] is None else result["predicted"]
     figures = [
-        ("trim_code", result["found"] - UNTRIMMED, "step count s of the code found at 27 C"),
+        ("trim_code", result["found"] - UNTRIMMED, "step count s of the code found at 27 C, confirmed from cold"),
+        ("search_code", result["search_code"] - UNTRIMMED, "step count at which the flag set in hold mode"),
+        ("cold_tries", result["cold_tries"], "restarts from cold until a code was confirmed"),
         ("fall_v", result["fall"], "falling trip at that code, hold-mode window at the corner's temperature"),
         ("error_mv", (result["fall"] - TARGET) * 1e3, "fall_v less 1.600 V"),
         ("predicted_code", predicted - UNTRIMMED, "step count predicted from vref and the ratio at code 0"),

@@ -174,6 +174,111 @@ while found lt 0
   end
   let j = j + 1
 end
+
+* check from cold: a set in hold mode can come from the tap's recovery after a code change (a
+* carry opens groups whose nodes start at the shorted level, so the tap dips for microseconds)
+* and it sticks, since sel then takes tap B; so hold drops, rst_n clears the flag, and hold rises
+* again 8 us later, a settle of 64 at the code; a set within @HOLD@ decisions confirms the code,
+* none moves it one up, the word changing while the monitor is off
+let checked = 0
+let k = 0
+let latch_last = 0
+while checked eq 0
+  let k = k + 1
+  if k gt 3
+    echo "trim: fail no code confirmed from cold in three tries"
+    wrdata failed.dat @SAVE@
+    quit 1
+  end
+  let t_from = t_now + 20n
+  let t_drop = t_from + 5n
+  let t_rst = t_from + 4u
+  let t_rst_end = t_rst + 5n
+  let t_up = (floor(t_now/1u) + 8)*1u + 20n
+  let t_up_end = t_up + 5n
+  alter @vhold[pwl] = [ 0 $&vdd_now $&t_from $&vdd_now $&t_drop 0 $&t_up 0 $&t_up_end $&vdd_now ]
+  let t_rst_up = t_rst_end + 1u
+  let t_rst_up_end = t_rst_up + 5n
+  alter @vrst[pwl] = [ 0 $&vdd_now $&t_rst $&vdd_now $&t_rst_end 0 $&t_rst_up 0 $&t_rst_up_end $&vdd_now ]
+  if found lt 0
+    let code = code + 1
+    if code gt last_code
+      echo "trim: fail no code confirmed up to the last code"
+      wrdata failed.dat @SAVE@
+      quit 1
+    end
+    let b4 = floor(code/16)
+    let rest = code - 16*b4
+    let b3 = floor(rest/8)
+    let rest = rest - 8*b3
+    let b2 = floor(rest/4)
+    let rest = rest - 4*b2
+    let b1 = floor(rest/2)
+    let b0 = rest - 2*b1
+    let new_4 = vdd_now*(1 - b4)
+    let new_3 = vdd_now*b3
+    let new_2 = vdd_now*b2
+    let new_1 = vdd_now*b1
+    let new_0 = vdd_now*b0
+    let t_word = t_rst_end + 20n
+    let t_edge = t_word + 50n
+    alter @vtrim4[pwl] = [ 0 $&level_4 $&t_word $&level_4 $&t_edge $&new_4 ]
+    alter @vtrim3[pwl] = [ 0 $&level_3 $&t_word $&level_3 $&t_edge $&new_3 ]
+    alter @vtrim2[pwl] = [ 0 $&level_2 $&t_word $&level_2 $&t_edge $&new_2 ]
+    alter @vtrim1[pwl] = [ 0 $&level_1 $&t_word $&level_1 $&t_edge $&new_1 ]
+    alter @vtrim0[pwl] = [ 0 $&level_0 $&t_word $&level_0 $&t_edge $&new_0 ]
+    let level_4 = new_4
+    let level_3 = new_3
+    let level_2 = new_2
+    let level_1 = new_1
+    let level_0 = new_0
+  end
+  let found = -1
+* the first latch edge after the restart, found in the table: its delay from hold depends on
+* where the reset left the sequencer's count
+  let t_look = t_up + 69.5u
+  delete all
+  stop when time > $&t_look
+  resume
+  let half = 0.5*v(xafe.vbat_sw)[length(time) - 1]
+  meas tran latch_cold when v(xafe.latch_h)=$&half rise=1 from=$&t_up
+  if latch_cold lt t_up + 60u
+    echo "trim: fail no latch edge from 60 us after the restart"
+    wrdata failed.dat @SAVE@
+    quit 1
+  end
+  let m = 0
+  while m lt hold_count
+    let latch_at = latch_cold + m*2u
+    let t_read = latch_at + read_after
+    if t_read gt time[length(time) - 1]
+      delete all
+      stop when time > $&t_read
+      resume
+    end
+    let t_now = time[length(time) - 1]
+    if t_now lt t_read - 1n
+      echo "trim: fail the transient stopped at $&t_now s"
+      wrdata failed.dat @SAVE@
+      quit 1
+    end
+    meas tran flag_at find v(flag) at=$&t_read
+    meas tran vref_now find v(xafe.vref) at=$&t_read
+    meas tran vbat_now find v(vbat) at=$&t_read
+    meas tran tap_a_now find v(xafe.tap_a) at=$&t_read
+    meas tran tap_b_now find v(xafe.tap_b) at=$&t_read
+    let flagged = flag_at gt 0.5*vdd_now
+    echo "trim: cold $&k time= $&t_read latch= $&latch_at code= $&code flagged= $&flagged vref= $&vref_now vbat= $&vbat_now tap_a= $&tap_a_now tap_b= $&tap_b_now"
+    if flagged
+      let found = code
+      let checked = 1
+      let latch_last = latch_at
+      let m = hold_count
+    end
+    let m = m + 1
+  end
+  let t_now = time[length(time) - 1]
+end
 echo "trim: found code= $&found time= $&t_now vref= $&vref_now vbat= $&vbat_now tap_a= $&tap_a_now tap_b= $&tap_b_now"
 
 * the latch kicks vref after sel has moved, so the predictions at the found code take the
@@ -245,7 +350,7 @@ else
   let t_from = t_now + 20n
   let t_high = t_from + 4u
   alter @vcell[pwl] = [ 0 $&cell_level $&t_from $&cell_level $&t_high $&v_now ]
-  let latch_now = first_latch + (j - 1)*2u
+  let latch_now = latch_last
   let k = 0
   let flagged = 1
   while flagged

@@ -170,9 +170,10 @@ class Die:
     """An ideal die: falling trip vref over tap A's ratio at each code, the flag set at a
     decision whose cell is below the trip."""
 
-    def __init__(self, trip_16, offset=0.0):
+    def __init__(self, trip_16, offset=0.0, false_code=None):
         self.ratio_zero = ratio_for(trip_16)
         self.offset = offset
+        self.false_code = false_code
 
     def ratio(self, code):
         return self.ratio_zero * trim.ratio_factor(code)
@@ -192,7 +193,7 @@ def window_cells(centre, top, scale=1.0):
     return cells
 
 
-def write_run(folder, die, second=False, vref_corner=0.4985, shift=0.0, edit=None):
+def write_run(folder, die, second=False, vref_corner=0.4985, shift=0.0, edit=None, false_set=False):
     """trim.log and the tables of one run of the deck on an ideal die."""
     cell = trim.CELL_V
     ratio_zero = die.ratio_zero
@@ -204,7 +205,7 @@ def write_run(folder, die, second=False, vref_corner=0.4985, shift=0.0, edit=Non
     # search: (code, cell) of each decision, the flag from the die
     decisions, code, held = [(0, cell, 0)], start, 0
     while True:
-        flag = int(cell < die.trip(code))
+        flag = int(cell < die.trip(code) or (false_set and code == die.false_code))
         decisions.append((code, cell, flag))
         if flag:
             break
@@ -216,6 +217,16 @@ def write_run(folder, die, second=False, vref_corner=0.4985, shift=0.0, edit=Non
         edge = trim.FIRST_LATCH + j * trim.DECISION
         log.append(f"trim: decision {j} time= {edge + trim.READ_AFTER} code= {at} flagged= {flag} vref= {VREF}"
                    f" vbat= {v} tap_a= {die.ratio(at) * v} tap_b= 0.5")
+
+    # checks from cold, here on the same 2 us grid: a false set moves the code one up
+    tries = [(found, [0] * trim.HOLD), (found + 1, [1])] if false_set else [(found, [1])]
+    for k, (at, flags) in enumerate(tries, start=1):
+        for flag in flags:
+            edge = trim.FIRST_LATCH + len(decisions) * trim.DECISION
+            decisions.append((at, cell, flag))
+            log.append(f"trim: cold {k} time= {edge + trim.READ_AFTER} latch= {edge} code= {at} flagged= {flag}"
+                       f" vref= {VREF} vbat= {cell} tap_a= {die.ratio(at) * cell} tap_b= 0.5")
+    found = tries[-1][0]
     log.append(f"trim: found code= {found} time= 0 vref= {VREF} vbat= {cell} tap_a= {die.ratio(found) * cell} tap_b= 0.5")
     pred_found = VREF / die.ratio(found)
 
@@ -361,3 +372,32 @@ def test_run_whose_window_misses_the_trip_fails(tmp_path, shift, message):
     write_run(tmp_path, Die(1.6007, offset=-0.0014), shift=shift)
     with pytest.raises(trim.measure.MeasureError, match=message):
         trim.analyse(str(tmp_path), False)
+
+
+def test_cold_check_confirms_the_search_code():
+    assert trim.check_cold([(1, 16, 1)], 16) == 16
+
+
+def test_cold_check_moves_up_after_a_false_set():
+    colds = [(1, 16, 0)] * trim.HOLD + [(2, 17, 0), (2, 17, 1)]
+    assert trim.check_cold(colds, 16) == 17
+
+
+@pytest.mark.parametrize("colds, message", [
+    ([], "no decisions"),
+    ([(1, 15, 1)], "not all at code 16"),
+    ([(1, 16, 0)] * trim.HOLD, "gave flags"),                      # the last try never set
+    ([(1, 16, 1), (1, 16, 1)], "gave flags"),                      # went on after a set
+    ([(1, 16, 0)] * 2 + [(2, 17, 1)], "gave flags"),               # gave up too early
+    ([(2, 16, 1)], "numbered"),
+])
+def test_cold_check_out_of_rule_fails(colds, message):
+    with pytest.raises(trim.BenchError, match=message):
+        trim.check_cold(colds, 16)
+
+
+def test_run_with_a_false_set_in_the_search(tmp_path):
+    found, fall_trip, _ = write_run(tmp_path, Die(1.6007, offset=-0.0014, false_code=15), false_set=True)
+    result = trim.analyse(str(tmp_path), False)
+    assert result["search_code"] == 15 and result["found"] == found == 16 and result["cold_tries"] == 2
+    assert result["fall"] == pytest.approx(fall_trip, abs=0.25e-3)
