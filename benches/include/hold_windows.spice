@@ -28,8 +28,9 @@ Xseq clk rst_seq strobe hold lo vdd lo lo lo lo lo lo flag on sel latch cap busy
 Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
 .ic v(flag)={f0*vdd} v(flag_b)={(1-f0)*vdd}
 
-* KLU: the same trips as Sparse, and faster as the extracted core grows
-.options klu
+* Sparse, ngspice's default solver: with KLU the trip bench at tt sample 1 stopped at a Q2 unit
+* (timestep too small, 7 ns after a latch edge); Sparse ran it through, with the same figures
+* elsewhere and in the same time (doc/notes/sim-npn-klu.md)
 
 .control
 set wr_singlescale
