@@ -9,8 +9,8 @@
   seed at the same instant (29 of 30 seeds gave figures). The stop repeats exactly from the
   run's deck.
 - Tried, each on that deck alone: cshunt 1e-14 instead of 1e-15 stopped the run earlier, with
-  latch_h lifted above the bench's 0.3 V check (DR-21); reltol 5e-5 ran through in about 40%
-  more time; Sparse instead of KLU, with the configuration's own options, ran through.
+  latch_h lifted above the bench's 0.3 V check (DR-21); reltol 5e-5 ran through, in about 35% more
+  time than the Sparse run beside it; Sparse instead of KLU, with the configuration's own options, ran through.
 - Cause: not found at the device. The unit is diode-connected (Vbc = 0), where the card's epi
   node has almost no charge (qco 1e-18), and the stop follows the latch's kick on vbat_sw, as in
   the earlier stops at the Q1 units (sim-npn-timestep.md). With the same tolerances, only the
