@@ -29,8 +29,8 @@ Xafe vbat 0 vdd rst_afe on sel latch cap flag flag_b 0 0 0 0 0 kosdip_afe
 .ic v(flag)={f0*vdd} v(flag_b)={(1-f0)*vdd}
 
 * Sparse, ngspice's default solver: with KLU the trip bench at tt sample 1 stopped at a Q2 unit
-* (timestep too small, 7 ns after a latch edge); Sparse ran it through, with the same figures
-* elsewhere and in the same time (doc/notes/sim-npn-klu.md)
+* (timestep too small, 7 ns after a latch edge) and Sparse runs it through, with the same figures
+* elsewhere and in the same time; Sparse stops seed 12 the same way instead (sim-npn-klu.md)
 
 .control
 set wr_singlescale

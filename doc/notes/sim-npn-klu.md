@@ -1,4 +1,4 @@
-# Simulation: the trip bench stopped at a Q2 unit with KLU
+# Simulation: the trip bench stopped at a Q2 unit, with KLU and with Sparse
 
 2026-12-22, extracted core, trip bench at tt sample 1 (design review DR-22).
 
@@ -11,14 +11,17 @@
 - Tried, each on that deck alone: cshunt 1e-14 instead of 1e-15 stopped the run earlier, with
   latch_h lifted above the bench's 0.3 V check (DR-21); reltol 5e-5 ran through, in about 35% more
   time than the Sparse run beside it; Sparse instead of KLU, with the configuration's own options, ran through.
-- Cause: not found at the device. The unit is diode-connected (Vbc = 0), where the card's epi
-  node has almost no charge (qco 1e-18), and the stop follows the latch's kick on vbat_sw, as in
-  the earlier stops at the Q1 units (sim-npn-timestep.md). With the same tolerances, only the
-  linear solver differs between the run that stops and the run that goes through, so KLU's
-  factorisation at that instant is where the step is lost; why it is lost there was not traced.
+- Cause: not found. The unit is diode-connected (Vbc = 0), where the card's epi node has almost
+  no charge (qco 1e-18), and the stop follows the latch's kick on vbat_sw, as in the earlier
+  stops at the Q1 units (sim-npn-timestep.md). The solver is not the cause: `make trip-seeds`
+  on Sparse (below) ran seed 1 through but stopped seed 12 in the same way, at 197.5 us, 7 ns
+  after a latch edge, at the same unit, where KLU had run it through. Like the settings tried
+  in the earlier notes, the solver moves the stop from one seed to another.
 - Change: the trip and decide benches (benches/include/hold_windows.spice) run on Sparse,
-  ngspice's default. The model and trim benches keep KLU; no stop has been seen in them without
-  xtrtol, and they were not compared.
+  ngspice's default, because on it CI's seeds (1 to 5 at each corner) all run through, with the
+  same figures as KLU wherever both run and in the same time. This keeps CI's rows whole; it
+  does not cure DR-22, which stays open. The model and trim benches keep KLU; they were not
+  compared.
 - Judged by figures, the decks of CI's run of 271e6e9 run with KLU and with Sparse side by side:
 
   | bench, run | KLU | Sparse | time KLU / Sparse |
@@ -31,4 +34,6 @@
   | decide, tt sample 1 | 0 errors, every time and cell voltage | the same, v_set 1 uV higher | 246 / 251 s |
 
   reltol 5e-5 with KLU gave tt sample 1 the same figures as Sparse to every digit.
-- Run: CI's `.ci/run` with the change, and `make trip-seeds` (doc/notes/trip-seeds.md).
+- `make trip-seeds` on Sparse at commit b60a47f: 29 of 30 seeds gave figures, each equal to
+  the KLU record's at 47e104e to every digit; seed 12 stopped (doc/notes/trip-seeds.md).
+- Run: CI's `.ci/run` of b60a47f (both configurations SIGNOFF PASS), and `make trip-seeds`.

@@ -1,0 +1,41 @@
+# Trip records: the untrimmed falling trip over 30 seeds at tt
+
+2026-12-22, the trip bench (hold-mode windows, 0.5 mV a decision near each trip) on the whole
+circuit with the core extracted, the trim pins low (the untrimmed code), outside CI. Command:
+`signoff sim signoff/kosdip.toml trip --corner tt --samples 30`, the recipe of `make
+trip-seeds`.
+
+## Runs
+
+| run | solver | seeds with a figure | stopped |
+|---|---|---|---|
+| commit 47e104e | KLU | 29 of 30 | seed 1: "timestep too small" at the Q2 unit xafe.xbg.x264, 129.517 us |
+| commit b60a47f | Sparse | 29 of 30 | seed 12: the same message at the same unit, 197.515 us |
+
+Both stops come 7 ns after a latch edge (design review DR-22, doc/notes/sim-npn-klu.md). Where
+both runs gave a figure, the figures are equal to every printed digit, so the two runs together
+give every seed a falling trip: seed 1 1.58372 V (Sparse), seed 12 1.59544 V (KLU).
+
+## Spread
+
+Over the 30 seeds: falling trip 1.55434 to 1.65097 V, mean 1.6035 V, sigma 23.1 mV (seed 12
+from the KLU run, the others from the Sparse run). Hysteresis 76.3 to 80.7 mV. One seed in 30
+(seed 25, 1.65097 V) lies outside the +-50 mV stretch; none outside the +-100 mV row. The
+review's record on the 336-unit divider before the trim gave a sigma of 19.2 mV over 29 seeds;
+that design was not run again here, so the two are not compared seed by seed.
+
+| seed | fall (V) | seed | fall (V) | seed | fall (V) |
+|---|---|---|---|---|---|
+| 1 | 1.58372 | 11 | 1.60627 | 21 | 1.62140 |
+| 2 | 1.61075 | 12 | 1.59544 | 22 | 1.57761 |
+| 3 | 1.60180 | 13 | 1.63991 | 23 | 1.60058 |
+| 4 | 1.55580 | 14 | 1.59441 | 24 | 1.57008 |
+| 5 | 1.59095 | 15 | 1.60744 | 25 | 1.65097 |
+| 6 | 1.62448 | 16 | 1.62252 | 26 | 1.61560 |
+| 7 | 1.62596 | 17 | 1.62421 | 27 | 1.58581 |
+| 8 | 1.58697 | 18 | 1.61555 | 28 | 1.59220 |
+| 9 | 1.62937 | 19 | 1.59564 | 29 | 1.55434 |
+| 10 | 1.58966 | 20 | 1.62946 | 30 | 1.60677 |
+
+The trim bench over the same 30 seeds (doc/notes/trim-seeds.md) brings every one of them within
+-4.25 and +1.75 mV of 1.600 V.
