@@ -17,7 +17,7 @@ Block diagram
           │                                      │                  │
      ┌────┴─────┐ vbat_sw                   ┌────┴─────┐      ┌─────┴──────┐
      │ vswitch  ├──┬─────────┬────────┐     │ divider  │      │ ls_up (on) │◄── on
-     └──────────┘  │         │        │     │ 336 rhigh│      └─────┬──────┘
+     └──────────┘  │         │        │     │ 496 rhigh│      └─────┬──────┘
               ┌────┴───┐ ┌───┴─────┐  │     │ units,   │ vtap       │ on_h, on_hb
               │ ibias  ├►│ bandgap │  │     │ taps A, B├──────┐
               └────────┘ └────┬────┘  │     └────▲─────┘      │
@@ -35,9 +35,10 @@ Block diagram
 
 The analog blocks are hand-written subcircuits in ``circuits/``. ibias is a resistorless
 current reference with its own start-up. The bandgap is a sub-1 V Banba reference (vref about
-0.50 V) with 4 and 96 unit npn13G2 transistors. The divider is a string of 336 rhigh units
-behind its own header, with tap A at 105 units for the falling trip and tap B at 100 units for
-the rising trip. The comparator is a PMOS-input preamplifier with a gain of about 27 into a
+0.50 V) with 4 and 96 unit npn13G2 transistors. The divider is a string of 496 rhigh units
+behind its own header, with tap A at 155 units for the falling trip and tap B at 148 units for
+the rising trip at the untrimmed code; five binary groups of 1 to 16 units at its foot, each
+shorted by a thick-oxide switch from the 1.2 V trim pins, set the one-time trim (see Trim). The comparator is a PMOS-input preamplifier with a gain of about 27 into a
 StrongARM latch whose outputs are both low in reset. Three level shifters raise on, sel and
 latch to the cell domain, and ls_down writes the decision into the 1.2 V flag latch while cap
 is high. The bandgap and the divider are drawn in common-centroid form (see Layout).
@@ -95,6 +96,12 @@ Pins
      - output
      - 1.2 V
      - High while a sample runs.
+   * - trim[4:0]
+     - input
+     - 1.2 V
+     - Trim word, static (fuses or a register): a two's-complement step count s from -16 to
+       +15. 00000 is the untrimmed design. trim[4] is inverted inside the macro; the other bits
+       drive the divider's switch gates directly.
 
 Operating conditions
 --------------------
@@ -174,8 +181,9 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone of commit
-9b765a7 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
-PASS on both). Sources are named as follows.
+b60a47f (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
+PASS on both). Every bench but the trim bench runs with the trim pins low, at the untrimmed
+code. Sources are named as follows.
 
 - Extracted core: the whole circuit in ngspice, with the bandgap and the divider taken from
   their drawn layout (capacitance extracted, rhigh units joined by ``layout/reduce.py``) and the
@@ -200,30 +208,30 @@ it is called nominal.
      - Bench
    * - Falling trip (V)
      - hold mode, 0.5 mV a decision, 5 seeds
-     - 1.5745 to 1.6122
-     - 1.5764 to 1.6147
-     - 1.5779 to 1.6163
+     - 1.5558 to 1.6108
+     - 1.5596 to 1.6122
+     - 1.5573 to 1.6160
      - 1.5 to 1.7 (stretch 1.55 to 1.65)
      - trip
    * - Falling trip, nominal (V)
      - as above
-     - 1.5992
+     - 1.5989
+     - 1.6017
      - 1.6020
-     - 1.6030
      -
      - trip
    * - Rising trip, nominal (V)
      - as above
-     - 1.6816
-     - 1.6845
-     - 1.6851
+     - 1.6769
+     - 1.6804
+     - 1.6802
      -
      - trip
    * - Hysteresis (mV)
      - 5 seeds
-     - 80.3 to 83.5
-     - 80.9 to 83.6
-     - 80.5 to 83.2
+     - 76.6 to 78.6
+     - 76.8 to 78.9
+     - 76.2 to 78.8
      - 40 to 120
      - trip
    * - Wrong flags
@@ -242,7 +250,7 @@ it is called nominal.
      - decide
    * - Charge per sample (nC)
      - cell 2.2 V, 3 seeds
-     - 0.231 to 0.242
+     - 0.215 to 0.234
      -
      -
      - 0.5
@@ -251,21 +259,21 @@ it is called nominal.
      - cell 2.8 V, 70 C, 3 seeds
      -
      -
-     - 0.0688 to 0.0705
+     - 0.0700 to 0.0723
      - 1 (stretch 0.1)
      - sleep
    * - Current reference start-up (us)
      - to 2%, every node discharged, 3 seeds
-     - 7.0 to 7.6
-     - 12.8 to 14.9
-     - 6.7 to 7.2
+     - 6.7 to 7.3
+     - 12.1 to 13.3
+     - 6.3 to 7.0
      - 60
      - startup
    * - Bandgap start-up (us)
      - to 1 mV, every node discharged, 3 seeds
-     - 29.1 to 31.0
-     - 41.7 to 45.4
-     - 31.3 to 34.6
+     - 29.2 to 31.7
+     - 44.3 to 46.2
+     - 29.0 to 32.9
      - 60
      - startup
    * - vref, nominal (V)
@@ -313,13 +321,13 @@ it is called nominal.
    * - Cell current with vdd absent (nA)
      - cell up 40 us before vdd, no strobe
      - 0.0016
-     - 0.0012
+     - 0.0013
      - 0.070
      - 1
      - vbat_first
    * - Falling trip, core alone (V)
      - vref/kA, cell at 1.60 V, 5 seeds a corner
-     - 1.5699 to 1.6235 over the three corners
+     - 1.5695 to 1.6214 over the three corners
      -
      -
      - 1.5 to 1.7
@@ -341,6 +349,105 @@ it is called nominal.
    Cell current after a sample at fast_hot, three seeds (sleep bench, extracted core). The sleep
    figure is the mean over the shaded window, checked against the next 100 us. Drawn by
    ``doc/plots.py`` from the CI run above.
+
+Trim
+----
+
+The untrimmed falling trip spreads with the bandgap's mismatch. A one-time trim of the
+divider's ratio, set at test at 27 C, brings each die to within 1% of 1.600 V at every corner.
+
+The word trim[4:0] is a two's-complement step count s from -16 to +15, and the divider's code is
+s + 16. Five groups of 1, 2, 4, 8 and 16 rhigh units sit at the string's foot, below both taps;
+a code bit of 1 shorts its group through an sg13_hv NMOS (w 48u, l 0.45u, four fingers), so
+every step of s removes one unit below both taps and raises both trips. trim[4] is inverted by
+a 1.2 V inverter on vdd, so the all-zero word is code 16, the untrimmed design, and the other
+bits drive their switch gates directly: the switches' sources lie within 0.2 V of vss, their
+thick-oxide gates draw nothing, and nothing in the cell's domain is a 1.2 V device. A step moves
+the trips by 0.39 to 0.54% of the trip in nominal units, smallest at s = -16 and largest at s = +15,
+because the share of a unit grows as the units below the taps fall.
+
+The divider's trim rows come from the drawn divider alone on signoff's extraction (core
+configuration, trim_dc bench, three seeds at each corner, CI's run above): vref settles for
+120 us, then the code counts from 0 to 31, 20 us a code, and both taps are read at the end of
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Step of both trips, every code (% of the trip)
+     - 0.380 to 0.560
+     - 0.377 to 0.564
+     - 0.379 to 0.563
+     - 0.25 to 0.6
+   * - Range below s = 0, at s = -16 (%)
+     - 6.42 to 6.44
+     - 6.42 to 6.44
+     - 6.42 to 6.44
+     - 6 min
+   * - Range above s = 0, at s = +15 (%)
+     - 7.32 to 7.34
+     - 7.32 to 7.33
+     - 7.32 to 7.33
+     - 6 min
+   * - Hysteresis over all codes (mV)
+     - 62.6 to 89.7
+     - 62.7 to 89.7
+     - 62.7 to 90.1
+     - 40 to 120
+   * - Switch drop at s = +15 over a unit's (%)
+     - 1.37 to 1.39
+     - 1.58 to 1.61
+     - 1.66 to 1.70
+     - 5 max
+
+The hysteresis follows the code: on the core alone it is about 63 mV at s = -16, 74 mV at
+s = 0 and 90 mV at s = +15, since tap B lies a fixed 7 units below tap A (the whole circuit's
+at s = 0 is 76 to 79 mV, trip bench).
+
+Trim procedure at test, 27 C, as the trim bench runs it:
+
+1. Hold the cell at 1.600 V less half a step (1.5964 V) through at most 100 ohm, set
+   s = -16 (word 10000) and raise hold. After the settle count the monitor decides every
+   second cycle with the flag at 0, since s = -16 lies at least 6% below the untrimmed trip.
+2. Raise s one step at a time, each held for at least four decisions, until the flag sets.
+   The bench jumps first to three steps below the code that vref and tap A, read in
+   simulation, predict; a tester without those nodes starts at s = -16.
+3. Check the set from cold: drop hold, pulse rst_n to clear the flag, and raise hold again at
+   the same s. A set within four decisions confirms s; none means the set came from the tap's
+   recovery after a carry in the word (doc/notes/trim-search-false-set.md), and the check
+   repeats one step up, the word changing while the monitor is off.
+4. Program the confirmed s. In the trim bench's runs below, its falling trip lay within
+   4.25 mV of 1.600 V.
+
+Trimmed accuracy, from the trim bench on the whole circuit with the core extracted (outside
+CI, doc/notes/trim-seeds.md):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Falling trip (V)
+     - Error from 1.600 V (mV)
+     - Rows
+   * - ``make trim-check`` at 643a509: tt, slow_cold, fast_hot, 3 seeds each
+     - 1.59625 to 1.60231
+     - -3.75 to +2.31
+     - trim_trip (1.584 to 1.616 V) and trim_trip_half (1.592 to 1.608 V) met
+   * - ``make trim-seeds`` at 643a509: 30 seeds at tt
+     - 1.59575 to 1.60175
+     - -4.25 to +1.75, sigma 1.98
+     - both met on every seed
+
+The 30 seeds took codes from s = -7 to +6. The trim bench's rows are not in
+CI: its nine runs would take ``.ci/run`` past its 180 CPU-minutes, and they stand in
+``signoff/pending``.
 
 Error model
 -----------
@@ -373,47 +480,46 @@ decision with the cell 10 mV from the trip follows from that sigma through kA.
      - Noise at the cell (mV rms)
      - Wrong decision at 10 mV
    * - tt nominal
-     - 1.60022
-     - 1.59848
-     - 1.74
+     - 1.59997
+     - 1.59716
+     - 2.81
      - 0.49987
-     - 0.31234
-     - -0.06
+     - 0.31240
+     - -0.04
      - 1.22
      - 1e-16
    * - tt seeds 1, 2, 3
-     - 1.59945, 1.59491, 1.61234
-     - 1.59670, 1.59204, 1.61153
-     - 2.75, 2.87, 0.81
-     - 0.49984, 0.49872, 0.50214
-     - 0.31233, 0.31246, 0.31221
-     - -0.29, -0.37, 1.26
-     - 1.25, 1.19, 1.21
-     - 6e-16, 2e-17, 7e-17
+     - 1.58429, 1.61207, 1.60199
+     - 1.58247, 1.60926, 1.60020
+     - 1.82, 2.81, 1.79
+     - 0.49537, 0.50406, 0.50084
+     - 0.31265, 0.31251, 0.31281
+     - -0.04, -0.27, 0.28
+     - 1.19, 1.24, 1.29
+     - 2e-17, 4e-16, 5e-15
    * - slow_cold seeds 1, 2, 3
-     - 1.60471, 1.60057, 1.61486
-     - 1.60188, 1.59758, 1.61392
-     - 2.83, 2.99, 0.94
-     - 0.50150, 0.50050, 0.50293
-     - 0.31235, 0.31249, 0.31224
-     - -0.27, -0.33, 1.30
-     - 1.41, 1.32, 1.35
-     - 6e-13, 2e-14, 6e-14
+     - 1.58843, 1.61362, 1.61046
+     - 1.58651, 1.61074, 1.60859
+     - 1.92, 2.88, 1.87
+     - 0.49665, 0.50452, 0.50344
+     - 0.31266, 0.31251, 0.31280
+     - -0.01, -0.25, 0.31
+     - 1.32, 1.39, 1.47
+     - 2e-14, 3e-13, 6e-12
    * - fast_hot seeds 1, 2, 3
-     - 1.59933, 1.59345, 1.61588
-     - 1.59666, 1.59072, 1.61520
-     - 2.67, 2.73, 0.68
-     - 0.49975, 0.49822, 0.50320
-     - 0.31228, 0.31241, 0.31216
-     - -0.32, -0.41, 1.22
-     - 1.06, 1.84, 1.03
-     - 2e-21, 3e-8, 2e-22
+     - 1.58496, 1.61723, 1.59758
+     - 1.58324, 1.61448, 1.59686
+     - 1.72, 2.75, 0.72
+     - 0.49559, 0.50568, 0.49947
+     - 0.31264, 0.31250, 0.31280
+     - -0.07, -0.29, 0.26
+     - 1.02, 1.05, 1.08
+     - 5e-23, 1e-21, 9e-21
 
 The limit on the error is 10 mV (row model_trip, met at every corner with its three seeds). The
-model lies 0.7 to 3.0 mV above the transistors in every run, because the preamplifier lags the
+model lies 0.7 to 2.9 mV above the transistors in every run, because the preamplifier lags the
 window's 1 mV steps while vref sags with the falling cell. The comparator's systematic offset at
-tt without mismatch is held within 1.7 mV (row model_offset_tt). The noise estimate of fast_hot
-seed 2 is 1.8 times that of the other seeds, and the cause was not examined.
+tt without mismatch is held within 1.7 mV (row model_offset_tt).
 
 .. figure:: model.png
 
@@ -489,10 +595,12 @@ Layout
    The bandgap, drawn by ``layout/core.py`` and plotted by ``layout/plot.py``.
 
 Both cells pass the kit's KLayout DRC deck and match their schematics in LVS (netgen) in the
-CI run above: the bandgap with 155 devices and 8 ports, the divider with 38 devices and 8 ports.
-The bandgap covers 135,160 um^2 and the divider 19,591 um^2. Q1's four npn13G2 units sit at the
-centre of the 96 Q2 units inside a ring of 44 dummies, and the divider's segments are mirrored
-about the tap column.
+CI run above: the bandgap with 155 devices and 8 ports, the divider with 63 devices and 13
+ports. The bandgap covers 135,157 um^2 and the divider 32,367 um^2. Q1's four npn13G2 units sit at the
+centre of the 96 Q2 units inside a ring of 44 dummies. In the divider the 1-unit trim group sits at the middle of the centre
+column with the tap segment around it; each other trim group is split in halves between two
+columns mirrored through the centre, which the segment below tap B fills out; that segment's
+whole columns are spread in mirrored pairs, and the segment above tap A takes the other columns.
 
 Records outside CI
 ------------------
@@ -524,17 +632,37 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
    * - ``make model-draws``
      - the model bench's mismatch draws equal to the trip bench's at 10 runs
      - extracted core
+   * - ``make trip-seeds``
+     - the untrimmed falling trip over 30 seeds at tt, 1.5543 to 1.6510 V, sigma 23.1 mV; one
+       seed of 30 stops at a Q2 unit (DR-22), its figure from a run on the other solver
+     - extracted core
+   * - ``make trim-check``
+     - trim_trip and trim_trip_half met at three corners, three seeds each
+     - extracted core
+   * - ``make trim-seeds``
+     - the trimmed falling trip over 30 seeds at tt, 1.59575 to 1.60175 V
+     - extracted core
 
 Open items
 ----------
 
-Nothing of the specification is open. ``signoff/pending`` holds no row. Four planted faults are
+Nothing of the specification is open. ``signoff/pending`` holds the trim bench's two rows
+(trim_trip and trim_trip_half, run outside CI by ``make trim-check`` because CI's budget has no
+room for them) and the design review's open findings DR-19 to DR-22. Five planted faults are
 caught in the CI run above: a start-up sensor sized at l 2u (startup_iref_slow, 105 us against
-60 us), one preamplifier input device sized 18 um wide (model_offset_tt, 4.94 mV against 1.7 mV),
-cap moved to the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the
-string (LVS of the divider).
+60 us), one preamplifier input device sized 18 um wide (model_offset_tt, 4.96 mV against 1.7 mV),
+cap moved to the rising clock edge (logic_bench, 137 failures), the divider's tap switches drawn
+crossed (LVS of the divider) and the gates of trim bits 1 and 2 swapped (trim_step, a step of
+-1.56%).
+
+CI's run above took 34 min 7 s and 177.2 CPU-minutes of its 180, with other simulations running
+beside it on the same 8 cores; the run of 271e6e9 before it, with fewer beside it, took 158.1
+CPU-minutes. There, the trip bench at tt seed 1 stopped at a Q2 unit of the bandgap with KLU
+(DR-22); the trip and decide benches now run on Sparse, which runs CI's seeds through but stops
+seed 12 of ``make trip-seeds`` instead, so DR-22 stays open (doc/notes/sim-npn-klu.md).
 
 What was not shown: the rising trip is predicted by the model but not compared with the
 transistors; the noise figures are estimates from .noise; the order of cap's fall and sel's
-arrival at the tap was not measured in the whole circuit; and in CI's run the decide bench took
-up to 266 s and the model bench up to 163 s a run, over their planned 3.5 and 2.5 minutes.
+arrival at the tap was not measured in the whole circuit; the hold-mode benches are not run at
+the crossings (DR-21); and the trim's step and range come from the divider alone, while the
+whole circuit's trimmed trip comes from the trim bench outside CI.

@@ -139,6 +139,59 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - The budget uses the measured figures. A 30-seed record of vref decides whether the
        bandgap's matching must improve before the core is drawn.
      - ``make vref-seeds`` (doc/notes/vref-seeds.md) and row trip_fall with 5 seeds in CI.
+   * - DR-17
+     - The trim search's cold settle at the default code set the flag on a die whose untrimmed
+       trip lies above the search's cell, so the search read the rising threshold and ended
+       about three steps low.
+     - High
+     - The search settles at s = -16, at least 6% below s = 0, so its first decision leaves the
+       flag at 0; the code then jumps to three steps below the predicted one and rises one step
+       at a time, four decisions each. The bench refuses a run whose first decision sets the
+       flag.
+     - ``make trim-check`` (rows trim_trip and trim_trip_half, three corners, three seeds) and
+       ``make trim-seeds`` (30 seeds at tt), outside CI (doc/notes/trim-seeds.md). Open in CI:
+       the rows stand in ``signoff/pending``.
+   * - DR-18
+     - A blank fuse or a register after reset (trim word 00000) gave the lowest trip, 6% below
+       the untrimmed design.
+     - High
+     - The word is a two's-complement step count; the macro inverts trim[4] (trim_inv), so
+       00000 is the untrimmed code 16.
+     - Every locked row in CI runs with the trim pins tied low; rows trim_range_low and
+       trim_range_high on the drawn divider in CI.
+   * - DR-19
+     - A dead current reference starves the bandgap's amplifier and the preamplifier, and a
+       die whose latch leans to outn then reads the cell as good on every sample.
+     - High
+     - Planned: ready_h from both the bandgap's core current and a sensed copy of I0, and the
+       flag written to 1 when the front end is not ready.
+     - Open: not built yet (architecture, Fail-safe flag).
+   * - DR-20
+     - The trim bench's runs did not fit CI's 180 CPU-minutes.
+     - Medium
+     - The option xtrtol=7 was compared bench by bench at tt and slow_cold and not adopted: the
+       model bench at tt stopped with "timestep too small" at a Q2 unit
+       (doc/notes/sim-xtrtol.md). The trim bench (about 2.5 to 4 minutes a run, nine runs) is
+       therefore a make target, and its rows stand in ``signoff/pending``.
+     - Open: ``make trim-check`` outside CI; CI's printed CPU time without the trim bench
+       (doc/notes/trim-seeds.md).
+   * - DR-21
+     - At crossings of the specification's ranges the trip bench stopped before its first
+       decision: latch_h is lifted to 0.19 to 0.35 V for a few nanoseconds as vbat_sw rises,
+       against the bench's 0.3 V check.
+     - Medium
+     - Not yet found or mended.
+     - Open: the hold-mode benches are not yet in ``make crossings``.
+   * - DR-22
+     - One seed of 30 of the trip bench at tt stopped with "timestep too small" at a Q2 unit of
+       the bandgap.
+     - Medium
+     - The same stop came into CI's run of 271e6e9 at tt seed 1 (129.5 us, 7 ns after a latch
+       edge). The trip and decide benches now run on Sparse, which runs CI's seeds through with
+       the same figures as KLU; over 30 seeds it stops seed 12 instead, so the solver only moves
+       the stop. The cause is not found (doc/notes/sim-npn-klu.md).
+     - Open. ``make trip-seeds`` on KLU and on Sparse, 29 of 30 seeds each, every seed's figure
+       from one or the other (doc/notes/trip-seeds.md).
    * - C1
      - The start-up bench could take a drifting reference as final.
      - Medium

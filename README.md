@@ -11,8 +11,9 @@ Every block is a transistor-level subcircuit, and the sequencer runs inside ngsp
 bandgap and the divider are drawn, and every whole-circuit bench simulates them extracted. An
 error model predicts the trip from vref, the tap ratios and the comparator's clocked offset,
 measured in place, and the sequencer is judged on its own by a self-checking testbench, a reset
-test and the kit's stock OpenROAD flow. What is not met or not built yet is listed in
-`signoff/pending`, which is empty at this commit.
+test and the kit's stock OpenROAD flow. A one-time trim of the divider's ratio (trim[4:0], a
+two's-complement step count, set at test at 27 C) brings the falling trip to within 1% of
+1.600 V. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -51,20 +52,26 @@ on vdd.
 | vswitch | vbat vss on_h on_hb vbat_sw | master header: two stacked sg13_hv PMOS make the switched rail, and an NMOS holds it at 0 when off |
 | ibias | vbat_sw vss on_h on_hb pbias | Oguey-style resistorless current reference with start-up; pbias sets 200 nA in a unit PMOS (w=4u l=8u) |
 | bandgap | vbat_sw vss on_h on_hb pbias vref ng_amp ng | sub-1 V Banba reference with resistive subdivision, 4 : 96 unit npn13G2, own start-up, vref about 0.50 V; the loop closes in kosdip_afe (ng_amp joined to ng), so the stab bench can open it |
-| divider | vbat vss on_hb sel_h sel_hb vtap tap_a tap_b | 2.3 Mohm string of 336 rhigh units behind its own PMOS header; tap A (vref/1.60) or, with the stored flag, tap B (vref/1.68) |
+| divider | vbat vss on_hb sel_h sel_hb t4 t3 t2 t1 t0 vtap tap_a tap_b | string of 496 rhigh units at the untrimmed code behind its own PMOS header; tap A (vref/1.60) or, with the stored flag, tap B (vref/1.68); five binary trim groups of 1 to 16 units at its foot, each shorted by an sg13_hv NMOS whose gate takes a trim bit at 1.2 V |
+| trim_inv | vdd vss in out | 1.2 V inverter on vdd for trim[4], so the all-zero trim word is the untrimmed code |
 | comparator | vbat_sw vss on_h on_hb pbias inp inn latch_h outp outn | PMOS-input preamplifier with positive-feedback loads (gain about 27) into a StrongARM latch; outp high means the cell is low, and both outputs are 0 in reset |
 | ls_up | vdd vsup vss in out_h out_hb | cross-coupled level shifter from 1.2 V to vsup with buffered outputs and keepers, so out_h is 0 when vsup comes before vdd; three copies (on on vbat, sel and latch on vbat_sw) |
 | ls_down | vdd vss rst_n cap inp_h inn_h flag flag_b | 1.2 V flag latch, written only while cap is high and only on the side whose comparator output is high; rst_n clears it |
 
 The sequencer `rtl/kosdip_seq.sv` (inputs clk, rst_n, strobe, hold, settle[7:0], flag; outputs
 on, sel, latch, cap, busy) runs in the benches through ngspice's d_cosim. Verilator compiles it
-through the wrapper `rtl/kosdip_seq_cosim.v`, which has one input and one output vector.
+through the wrapper `rtl/kosdip_seq_cosim.v`, which has one input and one output vector. The
+macro's trim pins trim[4:0] go to `kosdip_afe` directly; every bench but the trim bench ties
+them low.
 
 ## Drawn core
 
 `layout/core.py` draws the bandgap and the divider with the kit's PCells and its fixed npn13G2
 cell (`make gds`). Q1's four units sit at the centre of the 96 Q2 units inside a ring of 44
-dummies. The divider's three segments are mirrored about the tap column, and the bandgap's R1,
+dummies. In the divider the 1-unit trim group sits at the middle of the centre
+column with the tap segment around it; each other trim group is split in halves between two
+columns mirrored through the centre, which the segment below tap B fills out; that segment's
+whole columns are spread in mirrored pairs, and the segment above tap A takes the other columns. The bandgap's R1,
 R2 and R4 units are spread across two rows with end dummies. Both cells pass the kit's KLayout
 DRC deck and match their schematics in LVS. For the whole-circuit benches the extraction is
 reduced by `layout/reduce.py` (`make reduced`): its series rhigh units are joined into
@@ -77,29 +84,31 @@ configuration `signoff/kosdip_core.toml` judges the core on signoff's own extrac
 ## Results
 
 The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone of commit 9b765a7 (`.ci/run`, 21 min 28 s wall and 149.2 CPU-minutes on 8 cores,
-both configurations SIGNOFF PASS). In the whole-circuit benches the bandgap and the divider are
-the extracted layout (capacitance only, rhigh units joined by `layout/reduce.py`) and the other
-blocks are schematics with estimated wire loads. The model's figures are computed from inputs
-measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss,
-0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
-passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first
-and model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
-figures with their plots.
+clean clone of commit b60a47f (`.ci/run`: both configurations SIGNOFF PASS; 34 min 7 s wall and
+177.2 CPU-minutes of its 180 on 8 cores, with other simulations running beside it; the run of
+271e6e9 before it, with fewer beside it, took 158.1). In the whole-circuit benches the bandgap
+and the divider are the extracted layout (capacitance only, rhigh units joined by
+`layout/reduce.py`) and the other blocks are schematics with estimated wire loads, with the
+trim pins low (the untrimmed code). The model's figures are computed from inputs measured on
+that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd 1.08 V,
+cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V, passives bcs). A row
+with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and model benches set
+the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same figures with their
+plots.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5745 to 1.6122 | 1.5764 to 1.6147 | 1.5779 to 1.6163 | trip |
+| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5558 to 1.6108 | 1.5596 to 1.6122 | 1.5573 to 1.6160 | trip |
 | trip_fall_50mv (stretch), 5 seeds | 1.55 to 1.65 V | met | met | met | trip |
-| hysteresis, 5 seeds | 40 to 120 mV | 80.3 to 83.5 | 80.9 to 83.6 | 80.5 to 83.2 | trip |
+| hysteresis, 5 seeds | 40 to 120 mV | 76.6 to 78.6 | 76.8 to 78.9 | 76.2 to 78.8 | trip |
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
-| charge, 3 seeds | 0.5 nC | 0.242 | | | charge |
-| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0705 | sleep |
-| model_trip, 3 seeds: model less transistors | 10 mV | 2.87 | 2.99 | 2.73 | model |
+| charge, 3 seeds | 0.5 nC | 0.234 | | | charge |
+| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0723 | sleep |
+| model_trip, 3 seeds: model less transistors | 10 mV | 2.81 | 2.88 | 2.75 | model |
 | function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
-| startup_iref, 3 seeds | 60 us | 7.6 | 14.9 | 7.2 | startup |
-| startup_vref, 3 seeds | 60 us | 31.0 | 45.4 | 34.6 | startup |
+| startup_iref, 3 seeds | 60 us | 7.3 | 13.3 | 7.0 | startup |
+| startup_vref, 3 seeds | 60 us | 31.7 | 46.2 | 32.9 | startup |
 | startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0 | startup |
 | npn_vce | 1.5 V | 0.656 | 0.666 | 0.585 | startup |
 | stability: phase margin | 45 deg | 57.5 | 52.3 | 65.7 | stab |
@@ -107,28 +116,41 @@ figures with their plots.
 | logic_reset: unknown outputs | 0 | 0 | | | reset (Icarus) |
 | flow_slack_slow, flow_slack_fast | 0 ns | 0.375 (slow corner), 0.098 (fast corner) | | | flow |
 | flow_violations | 0 | 0 | | | flow |
-| model_offset_tt: clocked offset without mismatch | +-1.7 mV | -0.063 | | | model |
+| model_offset_tt: clocked offset without mismatch | +-1.7 mV | -0.043 | | | model |
 | dr1_cap_inside_latch | > 0 ns | 514.1 | 515.8 | 514.3 | ramp |
 | dr2_first_hold_decision | 64 us | 67.49 | 67.49 | 67.49 | trip |
-| startup_iref_slow | 60 us | | 12.9 | | startup |
+| startup_iref_slow | 60 us | | 13.0 | | startup |
 | dr10_no_sample: on_h pulses, cell before vdd | 0 | 0 | 0 | 0 | vbat_first |
-| dr10_flag_low | 0.3 V | 0.02 mV | 0.08 mV | 0.01 mV | vbat_first |
-| dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0012 | 0.070 | vbat_first |
-| core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5699 to 1.6235 over the three corners | | | core |
+| dr10_flag_low | 0.3 V | 0.01 mV | 0.09 mV | 0.01 mV | vbat_first |
+| dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0013 | 0.070 | vbat_first |
+| core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5695 to 1.6214 over the three corners | | | core |
+| trim_step (kosdip_core), 3 seeds, every code | 0.25 to 0.6% | 0.380 to 0.560 | 0.377 to 0.564 | 0.379 to 0.563 | trim_dc |
+| trim_range_low, trim_range_high (kosdip_core), 3 seeds | 6% min | 6.42, 7.32 | 6.42, 7.32 | 6.42, 7.32 | trim_dc |
+| trim_hysteresis (kosdip_core), 3 seeds, every code | 40 to 120 mV | 62.6 to 89.7 | 62.7 to 89.7 | 62.7 to 90.1 | trim_dc |
+| trim_switch_ron (kosdip_core), 3 seeds | 5% of a unit | 1.39 | 1.61 | 1.70 | trim_dc |
 
 The worst of each row is shown, or the range where the row has seeds. At the nominal sample
-the trip bench reads a falling trip of 1.5992, 1.6020 and 1.6030 V and a rising trip of 1.6816,
-1.6845 and 1.6851 V at tt, slow_cold and fast_hot. Both drawn cells pass DRC and LVS, and the
-four planted faults are caught: an ibias start-up sensor sized at l 2u (startup_iref_slow,
-105 us), a preamplifier input device sized 18 um wide (model_offset_tt, 4.94 mV), cap moved to
-the rising clock edge (logic_bench, 137 failures) and tap A drawn one unit up the string (LVS).
+the trip bench reads a falling trip of 1.5989, 1.6017 and 1.6020 V and a rising trip of 1.6769,
+1.6804 and 1.6802 V at tt, slow_cold and fast_hot. Both drawn cells pass DRC and LVS, and the
+five planted faults are caught: an ibias start-up sensor sized at l 2u (startup_iref_slow,
+105 us), a preamplifier input device sized 18 um wide (model_offset_tt, 4.96 mV), cap moved to
+the rising clock edge (logic_bench, 137 failures), the divider's tap switches drawn crossed
+(LVS) and two trim bits' gates swapped (trim_step, -1.56%).
+
+The trim bench (outside CI; its rows stand in `signoff/pending`, since with its nine runs CI
+would pass 180 CPU-minutes): `make trim-check` at 643a509 met trim_trip (1.584 to 1.616 V) and
+trim_trip_half (1.592 to 1.608 V) at the three corners with three seeds, 1.59625 to 1.60231 V;
+`make trim-seeds` trimmed 30 seeds at tt to 1.59575 to 1.60175 V (sigma 1.98 mV), against an
+untrimmed 1.5543 to 1.6510 V (sigma 23.1 mV) over the same seeds (`make trip-seeds`, where one
+seed of 30 stops at a Q2 unit, DR-22; doc/notes/trip-seeds.md).
 
 Records outside CI, each in a note in `doc/notes/`: vref over 30 seeds at tt (`make
 vref-seeds`, sigma 1.71% on the schematic), the crossings of the specification's ranges (`make
 crossings`), the sleep current over temperature and the cell's range (`make sleep-sweep`), the
 trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt), a year of hourly
-samples and the wrong-decision curve (`make model-records`), and the model bench's mismatch
-draws beside the trip bench's (`make model-draws`).
+samples and the wrong-decision curve (`make model-records`), the model bench's mismatch draws
+beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
+trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`).
 
 ## Use
 
@@ -166,7 +188,8 @@ While designing, one bench at one corner:
 - `layout/`: the drawn core (`core.py`), its reduction for simulation (`reduce.py`) and the
   layout plots (`plot.py`, which generates `doc/layout_*.png`).
 - `signoff/`: the locked limits (a copy, never edited), the two configurations and `pending`.
-- `sweeps/`: configurations that CI does not run (crossings, vref seeds, the model's draws).
+- `sweeps/`: configurations that CI does not run (crossings, vref seeds, the model's draws, the
+  trim bench).
 - `tests/`: tests of the measurements, the model and the flow's readers, and the planted faults
   in `tests/faults/`.
 - `doc/`: the datasheet (`datasheet.rst`, with `plots.py`, which generates its plots by `make

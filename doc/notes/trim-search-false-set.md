@@ -22,8 +22,9 @@ core.
   confirms the code; none moves the word one step up, while the monitor is off, and the check
   repeats (three tries at most). This is what a tester does at no cost in accuracy: the code
   is judged in the monitor's own sampled start-up, the way it is used.
-- Result: seed 28 at tt gave s = +1 after two checks (the set at s = 0 was not confirmed from
-  cold), with a falling trip of 1.59975 V (-0.25 mV). A check costs about 75 us of simulation,
-  25 to 40 s of a run.
+- Result: over the same 30 seeds at tt every error lies within -4.25 and +1.75 mV. Seeds 14, 25
+  and 28 set the flag one step early in hold mode, each right after a carry; the check from cold
+  did not confirm it and took the next step, so seed 28 now trims to s = +1 and 1.59975 V
+  (-0.25 mV). A check adds about 75 us of simulation to a run.
 - Runs: the 30-seed record before the change is kept in doc/notes/trim-seeds.md as the first
   attempt; the runs after it are there too.
