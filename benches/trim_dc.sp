@@ -96,6 +96,10 @@ let drops[1] = n1 - n2
 let drops[2] = n2 - n3
 let drops[3] = n3 - n4
 let drops[4] = n4
+if unit_v <= 0 or minimum(drops) < 0
+  echo "trim_dc: the unit's or a switch's drop at code 31 is not positive; no figure"
+  quit 1
+end
 let c = 0
 while c < 5
   let ron_pct = 100 * drops[c] / unit_v

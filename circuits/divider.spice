@@ -62,11 +62,11 @@ XR_t1 tr1 tr2 vss rhigh w=2.5u l=24.118u ; 2 units
 XR_t2 tr2 tr3 vss rhigh w=2.5u l=48.354u ; 4 units
 XR_t3 tr3 tr4 vss rhigh w=2.5u l=96.826u ; 8 units
 XR_t4 tr4 vss vss rhigh w=2.5u l=193.770u ; 16 units
-XT0 tr0 t0 tr1 vss sg13_hv_nmos w=48u l=0.45u ng=4 ; gate at 1.08 V, source under 0.2 V: ron under 300 ohm at ss 0 C, under 5% of a unit
-XT1 tr1 t1 tr2 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XT2 tr2 t2 tr3 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XT3 tr3 t3 tr4 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XT4 tr4 t4 vss vss sg13_hv_nmos w=48u l=0.45u ng=4
+XT0 tr0 t0 tr1 vss sg13_hv_nmos w=48u l=0.45u ng=4 ; gate at 1.08 V, source under 0.2 V: drop under 2% of a unit's at ss 0 C (trim_switch_ron)
+XT1 tr1 t1 tr2 vss sg13_hv_nmos w=48u l=0.45u ng=4 ; as XT0, one size so each step sees the same ron
+XT2 tr2 t2 tr3 vss sg13_hv_nmos w=48u l=0.45u ng=4 ; as XT0, one size so each step sees the same ron
+XT3 tr3 t3 tr4 vss sg13_hv_nmos w=48u l=0.45u ng=4 ; as XT0, one size so each step sees the same ron
+XT4 tr4 t4 vss vss sg13_hv_nmos w=48u l=0.45u ng=4 ; as XT0, source at vss
 
 * tap select and off clamp
 XSA vtap sel_hb tap_a vss sg13_hv_nmos w=2u l=0.5u ; no dc current, short l for ron at 1.45 V
