@@ -87,31 +87,31 @@ resume
 let n = length(time) - 1
 let t_now = time[n]
 let v_now = v(cell)[n]
-let fell = v(flag)[n] > 0.6
-let hold_done = 0
-if fell
-  let tb = t_now + 4u
-  let va = pred_rise - 20m
-  let tc = tb + 14*2u
-  let vc = pred_rise - 6m
-  let td = tc + 36/k*2u
-  let vd = pred_rise + 12m
-  let te = td + 3/k*2u
-  let ve = pred_rise + 15m
-  let t_end = te + 2.5u
-  delete all
-  stop when v(flag) < 0.6
-  stop when time > $&t_end
-  alter @vcell[pwl] = [ 0 0 1u 1.8 $&t_now $&v_now $&tb $&va $&tc $&vc $&td $&vd $&te $&ve ]
-  resume
+if v(flag)[n] lt 0.6
+  echo "hold windows: the falling window ended without a toggle"
+  quit 1
+end
+let tb = t_now + 4u
+let va = pred_rise - 20m
+let tc = tb + 14*2u
+let vc = pred_rise - 6m
+let td = tc + 36/k*2u
+let vd = pred_rise + 12m
+let te = td + 3/k*2u
+let ve = pred_rise + 15m
+let t_end = te + 2.5u
+delete all
+stop when v(flag) < 0.6
+stop when time > $&t_end
+alter @vcell[pwl] = [ 0 0 1u 1.8 $&t_now $&v_now $&tb $&va $&tc $&vc $&td $&vd $&te $&ve ]
+resume
 
 * finish the decision that toggled
-  let n = length(time) - 1
-  let hold_done = v(flag)[n] < 0.6
-  let t_stop = time[n] + 1.5u
-  delete all
-  stop when time > $&t_stop
-  resume
-end
+let n = length(time) - 1
+let hold_done = v(flag)[n] lt 0.6
+let t_stop = time[n] + 1.5u
+delete all
+stop when time > $&t_stop
+resume
 wrdata hold.dat v(vdd) v(cell) v(vbat) v(flag) v(cap) v(hold) v(xafe.latch_h) v(xafe.vbat_sw) v(xafe.vref) v(xafe.tap_a) v(xafe.tap_b)
 .endc
