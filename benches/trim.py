@@ -11,7 +11,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model.bench import BenchError, records, run_ngspice, write_deck  # noqa: E402
+from model.bench import BenchError, records, run_recovering, write_deck  # noqa: E402
 import measure  # noqa: E402
 
 TARGET = 1.600
@@ -349,7 +349,7 @@ def main():
                 os.remove(os.path.join(folder, table))
         write_deck("trim.sp", os.path.join(folder, "trim.sp"), deck_values(header, netlist, second, scale))
         try:
-            log = run_ngspice(folder, "trim.sp", "trim.log", "trim: done")
+            log, reruns = run_recovering(folder, "trim.sp", "trim.log", "trim: done", header)
         except BenchError:
             check_log(folder, "trim.log")
             failed = failure(folder)
@@ -381,6 +381,7 @@ def main():
         ("window_step_mv", result["step"] * 1e3, "cell step between the two decisions about the toggle"),
         ("search_decisions", result["search_decisions"], "decisions from the first latch edge to the flag"),
         ("decisions", result["decisions"], "hold-mode decisions in both runs"),
+        ("reruns", reruns, "runs from t = 0 again after a stop"),
         ("run_s", time.time() - started, "wall time of this run"),
     ]
     for name, value, source in figures:

@@ -23,6 +23,10 @@ SHRINK = 1.4
 STEPS = [FIRST_STEP / SHRINK ** k for k in range(7)]
 WINDOW = 0.012
 WINDOW_FAST = 0.004
+STEP_STOP = re.compile(r"timestep too small(?:; time = ([-+.0-9eE]+))?(?:.*?trouble with (\S+))?", re.I)
+# a stop at an npn13G2 unit near a latch edge (doc/notes/sim-npn-klu.md) goes through at this
+# tolerance with the same figures
+RERUN_OPTIONS = "reltol=5e-5"
 NOISE_TABLES = ["noise_preamp.dat", "noise_tap.dat", "noise_vref.dat"]
 OPERATING_POINT_OPTIONS = ["itl1=1000 rshunt=1e12 vntol=1e-4 abstol=1e-10",
                            "itl1=1000 rshunt=1e12 pivtol=1e-15 pivrel=1e-5", "itl1=1000"]
@@ -47,6 +51,14 @@ COLUMNS = ["v(vdd)", "v(cell)", "v(vbat)", "v(flag)", "v(cap)", "v(rst_afe)", "v
 
 class BenchError(Exception):
     """A simulation failed or its output could not be read."""
+
+
+class StepStop(BenchError):
+    """ngspice abandoned a transient because its time step collapsed."""
+
+    def __init__(self, deck, when, element):
+        super().__init__(f"{deck} stopped at {when*1e6:.4f} us at {element}: timestep too small")
+        self.time, self.element = when, element
 
 
 def front_end(source="pwl(0 0 1 0)"):
@@ -132,17 +144,52 @@ def write_deck(template, path, values):
 
 def run_ngspice(folder, deck, log, done):
     """ngspice in batch; its echo lines go to log, its messages to log's .err twin, so the two
-    never interleave."""
+    never interleave. A transient that ngspice abandons is a stop even where the control
+    script goes on and prints its own lines."""
     errors_log = os.path.splitext(log)[0] + ".err"
     with open(os.path.join(folder, log), "w") as out, open(os.path.join(folder, errors_log), "w") as err:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err).returncode
     with open(os.path.join(folder, log)) as f:
         text = f.read()
+    with open(os.path.join(folder, errors_log)) as f:
+        messages = f.read()
+    stop = STEP_STOP.search(text + messages)
+    if stop:
+        raise StepStop(deck, float(stop.group(1) or "nan"), stop.group(2) or "an unnamed element")
     if status != 0 or done not in text:
-        with open(os.path.join(folder, errors_log)) as f:
-            tail = "\n".join((text + f.read()).splitlines()[-15:])
+        tail = "\n".join((text + messages).splitlines()[-15:])
         raise BenchError(f"{deck} failed (exit {status}):\n{tail}")
     return text
+
+
+def run_recovering(folder, deck, log, done, header):
+    """run_ngspice, and once more from t = 0 with RERUN_OPTIONS after the header's own options
+    if the first run stops at a collapsed time step. A stopped run cannot go on from a later
+    instant, because the sequencer inside d_cosim would start again from reset. Returns the
+    log's text and the number of reruns; the stopped run's logs are kept beside the new ones."""
+    try:
+        return run_ngspice(folder, deck, log, done), 0
+    except StepStop as stop:
+        first = stop
+    stem = os.path.splitext(log)[0]
+    for ext in (".log", ".err"):
+        os.replace(os.path.join(folder, stem + ext), os.path.join(folder, stem + ".stopped" + ext))
+    path = os.path.join(folder, deck)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    at = [i for i, line in enumerate(lines) if line.split()[:2] == [".include", header]]
+    if len(at) != 1:
+        raise BenchError(f"{deck}: no single .include of {header} to set the rerun's options after")
+    os.replace(path, os.path.join(folder, os.path.splitext(deck)[0] + ".stopped.sp"))
+    lines.insert(at[0] + 1, f".options {RERUN_OPTIONS}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print(f"note: {deck} stopped at {first.time*1e6:.4f} us at {first.element} (time step too small); "
+          f"rerun from t = 0 with .options {RERUN_OPTIONS}")
+    try:
+        return run_ngspice(folder, deck, log, done), 1
+    except StepStop as stop:
+        raise BenchError(f"{first}, and the rerun with {RERUN_OPTIONS}: {stop}") from None
 
 
 def records(text, prefix):
@@ -226,8 +273,8 @@ def transient_values(header, netlist):
 
 def transient(folder, header, netlist):
     write_deck("model.sp", os.path.join(folder, "model.sp"), transient_values(header, netlist))
-    run_ngspice(folder, "model.sp", "model.log", "model: done")
-    return analyse(folder)
+    _, reruns = run_recovering(folder, "model.sp", "model.log", "model: done", header)
+    return analyse(folder), reruns
 
 
 def analyse(folder):
@@ -362,7 +409,7 @@ def main():
         print(f"model bench: {e.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        inputs, model_fall, fall, count = transient(folder, header, netlist)
+        (inputs, model_fall, fall, count), reruns = transient(folder, header, netlist)
         sigma, tap_density, vref_density = noise(folder, header, netlist, inputs)
         model_rise = errors.rising_trip(inputs["vref"], inputs["offset"], inputs["ratio_b"])
         wrong = errors.wrong_decision(0.010, inputs["ratio_a"], sigma)
@@ -388,6 +435,7 @@ def main():
         ("vref_noise_nv", vref_density * 1e9, "transistors: .noise density of vref, 1 kHz"),
         ("wrong_decision_10mv", wrong, "model: one decision with the cell 10 mV from the trip"),
         ("decisions", count, "hold-mode decisions in the transient"),
+        ("reruns", reruns, "transients run again from t = 0 after a stop"),
         ("run_s", time.time() - started, "wall time of this run"),
     ]
     print(NOISE_NOTE)
