@@ -36,4 +36,9 @@ XBHN2 nbh    x vss  vss  sg13_hv_nmos w=2u l=0.5u
 XBBP  out_hb y vsup vsup sg13_hv_pmos w=2u l=0.5u ; on in sleep, holds on_hb at vsup
 XBBN1 out_hb y nbb  vss  sg13_hv_nmos w=2u l=1u ; off in sleep, stacked and long
 XBBN2 nbb    y vss  vss  sg13_hv_nmos w=2u l=1u
+
+* output hold-down
+* holds out_h at 0 from the 1.2 V side while in is low. While vsup rises, x lags it by up to
+* 0.4 V and the x-gated stack stays off, so the comparator's reset pmos gates lift latch_h to 0.3 V
+XHOLD out_h in_b vss vss sg13_hv_nmos w=0.5u l=2u ; w/l 0.25 keeps latch_h under 30 mV at wake, and XBHP overrides it while x rises
 .ends ls_up
