@@ -81,19 +81,16 @@ trip-seeds: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml trip --corner tt --samples 30 --out $(SWEEP_OUT)/trip-seeds \
 	  -j $(SWEEP_JOBS)
 
-# the trim bench's rows at their corners and seeds, and the trimmed falling trip over 30 seeds
-# at tt; outside CI, since with them .ci/run would pass its 180 CPU-minutes (signoff/pending)
-.PHONY: trim-check trim-seeds
-trim-check: $(COSIM) reduced
-	signoff sim sweeps/trim.toml trim --corner tt,slow_cold,fast_hot --samples 3 \
-	  --out $(SWEEP_OUT)/trim-check -j $(SWEEP_JOBS)
-
+# the trimmed falling trip over 30 seeds at tt, outside CI (CI runs the trim rows' three seeds)
+.PHONY: trim-seeds
 trim-seeds: $(COSIM) reduced
-	signoff sim sweeps/trim.toml trim --corner tt --samples 30 \
+	signoff sim signoff/kosdip.toml trim --corner tt --samples 30 \
 	  --out $(SWEEP_OUT)/trim-seeds -j $(SWEEP_JOBS)
 
 # each crossing with the benches of the blocks it stresses, outside CI; every case runs even
-# when one before it fails, and the target fails if any did
+# when one before it fails, and the target fails if any did. The hold-mode benches run in one
+# sweep over their own crossings: sf and fs at 0 C with bcs and at 70 C with wcs passives, ss with
+# bcs and ff with wcs, each at both supply extremes.
 CROSSINGS := \
   ss_cold_low:startup,stab,vref,ramp \
   ff_hot_low:startup,stab,vref,ramp,vbat_first \
@@ -103,13 +100,18 @@ CROSSINGS := \
   fs:startup,stab,vref,ramp \
   ss_bcs:startup,stab,vref,ramp \
   ff_wcs:startup,stab,vref,ramp,sleep
+HOLD_CROSSINGS := sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_bcs,ss_bcs_high,ff_wcs_low,ff_wcs
 
 crossings: $(COSIM) reduced
 	@status=0; for c in $(CROSSINGS); do corner=$${c%%:*}; benches=$${c#*:}; \
 	  echo "== $$corner: $${benches//,/ }"; \
 	  signoff sim sweeps/crossings.toml $${benches//,/ } --corner $$corner --samples 0 \
 	    --out $(SWEEP_OUT)/crossings-$$corner -j $(SWEEP_JOBS) || status=1; \
-	done; exit $$status
+	done; \
+	echo "== the hold-mode benches at their crossings"; \
+	signoff sim sweeps/crossings.toml trip decide model trim --corner $(HOLD_CROSSINGS) \
+	  --samples 0 --out $(SWEEP_OUT)/crossings-hold -j $(SWEEP_JOBS) || status=1; \
+	exit $$status
 
 # sleep current at the fast corner over the temperature and cell ranges, outside CI
 .PHONY: sleep-sweep

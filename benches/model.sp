@@ -1,5 +1,8 @@
 * model: vref, tap ratios and clocked offset in place at the predicted trip, then the falling trip
 .include @HEADER@
+* the sequencer's XSPICE parts lower every device's truncation tolerance to 1; xtrtol 7 gives the
+* analog devices ngspice's default back, about 30% fewer time points (doc/notes/sim-xtrtol.md)
+.options xtrtol=7
 .include @NETLIST@
 @AFE@
 @SEQUENCER@

@@ -1,6 +1,9 @@
 * ramp: six cold samples on a cell rising through both thresholds and back
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
+* the sequencer's XSPICE parts lower every device's truncation tolerance to 1; xtrtol 7 gives the
+* analog devices ngspice's default back, about 30% fewer time points (doc/notes/sim-xtrtol.md)
+.options xtrtol=7
 .param tp=100u
 * power-on from every node at 0 V
 Vdd vdd 0 pwl(0 0 1u {vdd})

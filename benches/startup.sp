@@ -3,6 +3,9 @@
 .include $ROOT/circuits/kosdip_afe.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/one_sample.spice
+* the sequencer's XSPICE parts lower every device's truncation tolerance to 1; xtrtol 7 gives the
+* analog devices ngspice's default back, about 30% fewer time points (doc/notes/sim-xtrtol.md)
+.options xtrtol=7
 .param s6=0
 .control
 save v(vdd) v(strobe) v(latch) v(xafe.vref) v(xafe.xbg.na) v(xafe.xbg.nq2) @n.xafe.xib.xp0.nsg13_hv_pmos[ids]

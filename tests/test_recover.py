@@ -8,7 +8,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model.bench import RERUN_OPTIONS, BenchError, run_recovering  # noqa: E402
+from model.bench import FAST_OPTIONS, RERUN_OPTIONS, BenchError, run_recovering  # noqa: E402
 
 STOP = ("doAnalyses: TRAN:  Timestep too small; time = 0.000197515, timestep = 1.25e-20: "
         "trouble with xafe.xbg.x264-instance qnpn13g2")
@@ -36,7 +36,7 @@ def folder(tmp_path, monkeypatch):
     monkeypatch.delenv("STOP_ALWAYS", raising=False)
     run = tmp_path / "run"
     run.mkdir()
-    (run / "bench.sp").write_text("* bench\n.include /x/header.spice\n.include /x/netlist.spice\n.end\n")
+    (run / "bench.sp").write_text(f"* bench\n.include /x/header.spice\n{FAST_OPTIONS}\n.include /x/netlist.spice\n.end\n")
     return run
 
 
@@ -44,7 +44,8 @@ def test_a_stopped_run_is_run_again_from_the_start(folder, capsys):
     text, reruns = run_recovering(str(folder), "bench.sp", "bench.log", "bench: done", "/x/header.spice")
     assert reruns == 1 and "bench: done" in text
     lines = (folder / "bench.sp").read_text().splitlines()
-    assert lines[1:3] == [".include /x/header.spice", f".options {RERUN_OPTIONS}"]
+    assert lines[1:4] == [".include /x/header.spice", f".options {RERUN_OPTIONS}", ".include /x/netlist.spice"]
+    assert FAST_OPTIONS in (folder / "bench.stopped.sp").read_text()
     assert "Timestep too small" in (folder / "bench.stopped.err").read_text()
     assert (folder / "bench.stopped.sp").exists()
     note = capsys.readouterr().out
