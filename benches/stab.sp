@@ -21,7 +21,11 @@ Vinj ng ngo dc 0 ac 1
 Iinj 0 ng dc 0 ac 0
 .option itl1=500
 .param ns_xbg_na=0 ns_xbg_nb=0 ns_ng=0 ns_ngo=0 ns_xbg_sx=0 ns_xbg_sy=0 ns_vref=0 ns_xbg_ta=0 ns_xbg_tb=0 ns_xbg_da=0 ns_xbg_db=0 ns_xbg_dp=0 ns_xbg_tail=0 ns_pbias=0 ns_xib_g=0 ns_xib_h=0 ns_xib_x=0 ns_xib_c=0 ns_xib_k=0 ns_xib_kb=0 ns_vbat_sw=0 ns_xbg_ncz=0 ns_xbg_nsu=0 ns_xbg_sxl=0 ns_xbg_sxe=0
++ ns_latch_h=0 ns_latch_hb=0 ns_on_h=0 ns_on_hb=0 ns_xls_lat_x=0 ns_xls_lat_y=0 ns_xls_on_x=0 ns_xls_on_y=0
 .nodeset v(xbg.na)={ns_xbg_na} v(xbg.nb)={ns_xbg_nb} v(ng)={ns_ng} v(ngo)={ns_ngo} v(xbg.sx)={ns_xbg_sx} v(xbg.sy)={ns_xbg_sy} v(vref)={ns_vref} v(xbg.ta)={ns_xbg_ta} v(xbg.tb)={ns_xbg_tb} v(xbg.da)={ns_xbg_da} v(xbg.db)={ns_xbg_db} v(xbg.dp)={ns_xbg_dp} v(xbg.tail)={ns_xbg_tail} v(pbias)={ns_pbias} v(xib.g)={ns_xib_g} v(xib.h)={ns_xib_h} v(xib.x)={ns_xib_x} v(xib.c)={ns_xib_c} v(xib.k)={ns_xib_k} v(xib.kb)={ns_xib_kb} v(vbat_sw)={ns_vbat_sw} v(xbg.ncz)={ns_xbg_ncz} v(xbg.nsu)={ns_xbg_nsu} v(xbg.sxl)={ns_xbg_sxl} v(xbg.sxe)={ns_xbg_sxe}
+* the shifters' latched states too, without which the search at ss with bcs passives falls to the
+* state with the bandgap off
+.nodeset v(latch_h)={ns_latch_h} v(latch_hb)={ns_latch_hb} v(on_h)={ns_on_h} v(on_hb)={ns_on_hb} v(xls_lat.x)={ns_xls_lat_x} v(xls_lat.y)={ns_xls_lat_y} v(xls_on.x)={ns_xls_on_x} v(xls_on.y)={ns_xls_on_y}
 .control
 tran 50n 150u uic
 let vref_tr = v(vref)[length(v(vref))-1]
@@ -76,6 +80,22 @@ let x = v(xbg.sxl)[length(v(xbg.sxl))-1]
 alterparam ns_xbg_sxl = $&x
 let x = v(xbg.sxe)[length(v(xbg.sxe))-1]
 alterparam ns_xbg_sxe = $&x
+let x = v(latch_h)[length(v(latch_h))-1]
+alterparam ns_latch_h = $&x
+let x = v(latch_hb)[length(v(latch_hb))-1]
+alterparam ns_latch_hb = $&x
+let x = v(on_h)[length(v(on_h))-1]
+alterparam ns_on_h = $&x
+let x = v(on_hb)[length(v(on_hb))-1]
+alterparam ns_on_hb = $&x
+let x = v(xls_lat.x)[length(v(xls_lat.x))-1]
+alterparam ns_xls_lat_x = $&x
+let x = v(xls_lat.y)[length(v(xls_lat.y))-1]
+alterparam ns_xls_lat_y = $&x
+let x = v(xls_on.x)[length(v(xls_on.x))-1]
+alterparam ns_xls_on_x = $&x
+let x = v(xls_on.y)[length(v(xls_on.y))-1]
+alterparam ns_xls_on_y = $&x
 reset
 op
 let vref_op = v(vref)

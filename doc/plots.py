@@ -85,7 +85,7 @@ def trip_plot(run):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for i, corner in enumerate(CORNERS):
         for j, (label, folder) in enumerate(runs(run / "spec" / "trip", corner, SAMPLES["trip"])):
-            got = figures(folder, "post.log")
+            got = figures(folder, "command.log")
             x = i + (j - 2.5) * 0.08
             marker = "s" if label == "nominal" else "o"
             ax.plot(x, got["fall_v"], marker, color="tab:blue", ms=5)

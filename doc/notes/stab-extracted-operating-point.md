@@ -34,3 +34,12 @@
   core while the six other crossings ran (57.0 to 65.9 deg, `signoff sim sweeps/crossings.toml
   stab`). The start-up's inner nets ncz, nsu, sxl and sxe had no nodeset. With them the bench
   gives 62.1 deg at ss_bcs and 57.5 deg at tt, unchanged there.
+- With the hold-down on ls_up's out_h (ls-up-latch-wake.md) the operating point failed again at
+  ss_bcs alone, in `make crossings` at e886dad ("the operating point is not the settled one
+  (transient vref 0.500247 V)"). The shifters' cross-coupled pairs had no nodeset, and the search
+  found the state with the bandgap off. benches/stab.sp now also takes latch_h, latch_hb, on_h,
+  on_hb and the x and y nodes of both shifters from the transient. `signoff sim
+  sweeps/crossings.toml stab --corner
+  tt,slow_cold,fast_hot,ss_bcs,ff_hot_low,tt_low_highvdd,sf,fs,ff_wcs,ss_cold_low --samples 0`
+  then gives 62.057 deg at ss_bcs and at every other corner the same figures as before to the
+  printed digit (57.498, 52.346 and 65.656 deg at tt, slow_cold and fast_hot).
