@@ -81,10 +81,15 @@ trip-seeds: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml trip --corner tt --samples 30 --out $(SWEEP_OUT)/trip-seeds \
 	  -j $(SWEEP_JOBS)
 
-# the trimmed falling trip over 30 seeds at tt, outside CI (CI runs the trim rows' three seeds)
-.PHONY: trim-seeds
+# the trim bench's rows at their corners and seeds, and the trimmed falling trip over 30 seeds
+# at tt; outside CI, since with them .ci/run would pass its CPU budget (signoff/pending)
+.PHONY: trim-check trim-seeds
+trim-check: $(COSIM) reduced
+	signoff sim sweeps/trim.toml trim --corner tt,slow_cold,fast_hot --samples 3 \
+	  --out $(SWEEP_OUT)/trim-check -j $(SWEEP_JOBS)
+
 trim-seeds: $(COSIM) reduced
-	signoff sim signoff/kosdip.toml trim --corner tt --samples 30 \
+	signoff sim sweeps/trim.toml trim --corner tt --samples 30 \
 	  --out $(SWEEP_OUT)/trim-seeds -j $(SWEEP_JOBS)
 
 # each crossing with the benches of the blocks it stresses, outside CI; every case runs even

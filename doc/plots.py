@@ -51,9 +51,9 @@ def table(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def runs(bench_dir, corner, samples):
+def runs(bench_dir, corner, samples, nominal=True):
     """The nominal run, then each seed, as (label, folder)."""
-    out = [("nominal", bench_dir / corner)]
+    out = [("nominal", bench_dir / corner)] if nominal else []
     out += [(f"seed {k}", bench_dir / f"{corner}_sample_{k}") for k in range(1, samples + 1)]
     return out
 
@@ -84,12 +84,12 @@ def save(fig, name, run):
 def trip_plot(run):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for i, corner in enumerate(CORNERS):
-        for j, (label, folder) in enumerate(runs(run / "spec" / "trip", corner, SAMPLES["trip"])):
+        # every trip row runs on seeds, so CI runs the trip bench without a nominal die
+        for j, (_, folder) in enumerate(runs(run / "spec" / "trip", corner, SAMPLES["trip"], nominal=False)):
             got = figures(folder, "command.log")
-            x = i + (j - 2.5) * 0.08
-            marker = "s" if label == "nominal" else "o"
-            ax.plot(x, got["fall_v"], marker, color="tab:blue", ms=5)
-            ax.plot(x, got["rise_v"], marker, color="tab:red", ms=5)
+            x = i + (j - 2) * 0.08
+            ax.plot(x, got["fall_v"], "o", color="tab:blue", ms=5)
+            ax.plot(x, got["rise_v"], "o", color="tab:red", ms=5)
     ax.axhspan(1.5, 1.7, color="0.92", zorder=0)
     ax.axhline(1.6, color="0.5", lw=0.8, ls="--")
     ax.set_xticks(range(len(CORNERS)), CORNERS)
@@ -97,9 +97,8 @@ def trip_plot(run):
     ax.set_ylim(1.48, 1.74)
     ax.plot([], [], "o", color="tab:blue", label="falling trip")
     ax.plot([], [], "o", color="tab:red", label="rising trip")
-    ax.plot([], [], "s", color="0.3", label="nominal (squares)")
     ax.legend(loc="upper right", fontsize=8, ncol=3)
-    ax.set_title("Trip bench: nominal and five seeds a corner", fontsize=10)
+    ax.set_title("Trip bench: five seeds a corner", fontsize=10)
     fig.tight_layout()
     save(fig, "trip.png", run)
 
