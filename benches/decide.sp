@@ -39,8 +39,10 @@ set cell_rise_above = "$&cell"
 let cell = rise_trip - 10m
 set cell_rise_below = "$&cell"
 
-* every node discharged, settle 64, strobe 20 ns after a clock edge, flag preset by .ic
+* every node discharged, settle 64, strobe 20 ns after a clock edge, flag preset by .ic; one
+* latch edge each, at ngspice's default truncation tolerance
 delete all
+option xtrtol=7
 alterparam hold_on = 0
 alterparam stb_on = 1
 alterparam rst_afe = 0

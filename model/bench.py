@@ -25,10 +25,11 @@ WINDOW = 0.012
 WINDOW_FAST = 0.004
 STEP_STOP = re.compile(r"timestep too small(?:; time = ([-+.0-9eE]+))?(?:.*?trouble with (\S+))?", re.I)
 # a stop at an npn13G2 unit near a latch edge (doc/notes/sim-npn-rerun.md) goes through at this
-# tolerance with the same figures; the rerun leaves out a deck's FAST_OPTIONS, which make the stop
-# likelier
+# tolerance with the same figures; the rerun leaves out a deck's FAST_LINES (xtrtol 7), which make
+# the stop likelier
 RERUN_OPTIONS = "reltol=5e-5"
 FAST_OPTIONS = ".options xtrtol=7"
+FAST_LINES = {tuple(FAST_OPTIONS.split()), ("option", "xtrtol=7")}
 NOISE_TABLES = ["noise_preamp.dat", "noise_tap.dat", "noise_vref.dat"]
 OPERATING_POINT_OPTIONS = ["itl1=1000 rshunt=1e12 vntol=1e-4 abstol=1e-10",
                            "itl1=1000 rshunt=1e12 pivtol=1e-15 pivrel=1e-5", "itl1=1000"]
@@ -166,9 +167,10 @@ def run_ngspice(folder, deck, log, done):
 
 def run_recovering(folder, deck, log, done, header):
     """run_ngspice, and once more from t = 0 with RERUN_OPTIONS after the header's own options,
-    and without FAST_OPTIONS, if the first run stops at a collapsed time step. A stopped run cannot go on from a later
-    instant, because the sequencer inside d_cosim would start again from reset. Returns the
-    log's text and the number of reruns; the stopped run's logs are kept beside the new ones."""
+    and without FAST_LINES, if the first run stops at a collapsed time step. A stopped run
+    cannot go on from a later instant, because the sequencer inside d_cosim would start again
+    from reset. Returns the log's text and the number of reruns; the stopped run's logs are kept
+    beside the new ones."""
     try:
         return run_ngspice(folder, deck, log, done), 0
     except StepStop as stop:
@@ -184,11 +186,11 @@ def run_recovering(folder, deck, log, done, header):
         raise BenchError(f"{deck}: no single .include of {header} to set the rerun's options after")
     os.replace(path, os.path.join(folder, os.path.splitext(deck)[0] + ".stopped.sp"))
     lines.insert(at[0] + 1, f".options {RERUN_OPTIONS}")
-    lines = [line for line in lines if line.strip() != FAST_OPTIONS]
+    lines = [line for line in lines if tuple(line.split()) not in FAST_LINES]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     print(f"note: {deck} stopped at {first.time*1e6:.4f} us at {first.element} (time step too small); "
-          f"rerun from t = 0 with .options {RERUN_OPTIONS} and without {FAST_OPTIONS}")
+          f"rerun from t = 0 with .options {RERUN_OPTIONS} and without xtrtol 7")
     try:
         return run_ngspice(folder, deck, log, done), 1
     except StepStop as stop:

@@ -36,7 +36,8 @@ def folder(tmp_path, monkeypatch):
     monkeypatch.delenv("STOP_ALWAYS", raising=False)
     run = tmp_path / "run"
     run.mkdir()
-    (run / "bench.sp").write_text(f"* bench\n.include /x/header.spice\n{FAST_OPTIONS}\n.include /x/netlist.spice\n.end\n")
+    (run / "bench.sp").write_text(f"* bench\n.include /x/header.spice\n{FAST_OPTIONS}\n.include /x/netlist.spice\n"
+                                  ".control\noption xtrtol=7\ntran 1u 10u\noption xtrtol=1\n.endc\n.end\n")
     return run
 
 
@@ -45,6 +46,7 @@ def test_a_stopped_run_is_run_again_from_the_start(folder, capsys):
     assert reruns == 1 and "bench: done" in text
     lines = (folder / "bench.sp").read_text().splitlines()
     assert lines[1:4] == [".include /x/header.spice", f".options {RERUN_OPTIONS}", ".include /x/netlist.spice"]
+    assert lines[4:7] == [".control", "tran 1u 10u", "option xtrtol=1"]
     assert FAST_OPTIONS in (folder / "bench.stopped.sp").read_text()
     assert "Timestep too small" in (folder / "bench.stopped.err").read_text()
     assert (folder / "bench.stopped.sp").exists()

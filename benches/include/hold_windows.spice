@@ -39,8 +39,12 @@ option numdgt=7
 save v(vdd) v(cell) v(vbat) v(flag) v(cap) v(hold) v(xafe.latch_h) v(xafe.vbat_sw) v(xafe.vref) v(xafe.tap_a) v(xafe.tap_b) v(scale)
 
 * run 1: hold at 1.80 V through the settle count; stop before the first latch edge (69.5 us)
+* the settle has no latch edge and runs at ngspice's default truncation tolerance; the windows
+* go back to the 1 that the XSPICE parts set, since at 7 their latch edges stop npn13G2 units
+option xtrtol=7
 stop when time > 68.8u
 tran 250n 600u uic
+option xtrtol=1
 let n = length(time) - 1
 let latch_high = vecmax(v(xafe.latch_h))
 if latch_high > 0.3
