@@ -3,7 +3,7 @@ kosdip battery discharge monitor
 
 kosdip is a battery discharge monitor hard macro for IHP SG13G2. It runs from a thin-film
 lithium cell between 1.45 and 2.8 V and flags the cell as low when it falls below 1.60 V, with
-about 82 mV of hysteresis. The monitor is sampled and power-gated. Between strobes every analog
+77 to 80 mV of hysteresis. The monitor is sampled and power-gated. Between strobes every analog
 block is off and the cell supplies well under 1 nA. A strobe wakes the front end, which settles
 from cold for a pin-set number of 1 MHz cycles. A clocked comparator then decides, and the
 result is stored in a 1.2 V latch that holds the flag through sleep.
@@ -181,7 +181,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone of commit
-b60a47f (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
+7491e23 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
 PASS on both). Every bench but the trim bench runs with the trim pins low, at the untrimmed
 code. Sources are named as follows.
 
@@ -208,30 +208,16 @@ it is called nominal.
      - Bench
    * - Falling trip (V)
      - hold mode, 0.5 mV a decision, 5 seeds
-     - 1.5558 to 1.6108
-     - 1.5596 to 1.6122
-     - 1.5573 to 1.6160
+     - 1.5723 to 1.6174
+     - 1.5763 to 1.6202
+     - 1.5725 to 1.6218
      - 1.5 to 1.7 (stretch 1.55 to 1.65)
-     - trip
-   * - Falling trip, nominal (V)
-     - as above
-     - 1.5989
-     - 1.6017
-     - 1.6020
-     -
-     - trip
-   * - Rising trip, nominal (V)
-     - as above
-     - 1.6769
-     - 1.6804
-     - 1.6802
-     -
      - trip
    * - Hysteresis (mV)
      - 5 seeds
-     - 76.6 to 78.6
-     - 76.8 to 78.9
-     - 76.2 to 78.8
+     - 76.9 to 79.6
+     - 77.6 to 79.7
+     - 76.9 to 79.3
      - 40 to 120
      - trip
    * - Wrong flags
@@ -250,7 +236,7 @@ it is called nominal.
      - decide
    * - Charge per sample (nC)
      - cell 2.2 V, 3 seeds
-     - 0.215 to 0.234
+     - 0.217 to 0.228
      -
      -
      - 0.5
@@ -259,21 +245,21 @@ it is called nominal.
      - cell 2.8 V, 70 C, 3 seeds
      -
      -
-     - 0.0700 to 0.0723
+     - 0.0694 to 0.0710
      - 1 (stretch 0.1)
      - sleep
    * - Current reference start-up (us)
      - to 2%, every node discharged, 3 seeds
-     - 6.7 to 7.3
-     - 12.1 to 13.3
-     - 6.3 to 7.0
+     - 6.8 to 7.2
+     - 12.6 to 13.0
+     - 6.4 to 6.9
      - 60
      - startup
    * - Bandgap start-up (us)
      - to 1 mV, every node discharged, 3 seeds
-     - 29.2 to 31.7
-     - 44.3 to 46.2
-     - 29.0 to 32.9
+     - 28.1 to 30.1
+     - 43.1 to 44.9
+     - 30.0 to 32.6
      - 60
      - startup
    * - vref, nominal (V)
@@ -313,9 +299,9 @@ it is called nominal.
      - ramp
    * - cap's fall to latch_h's fall (ns)
      - smallest of the ramp's six samples
+     - 513.9
+     - 515.7
      - 514.1
-     - 515.8
-     - 514.3
      - above 0
      - ramp
    * - Cell current with vdd absent (nA)
@@ -335,8 +321,7 @@ it is called nominal.
 
 .. figure:: trip.png
 
-   Falling and rising trips at every corner, nominal and five seeds (trip bench, extracted
-   core). Drawn by ``doc/plots.py`` from the CI run above.
+   Falling and rising trips at every corner, five seeds each (trip bench, extracted core). Drawn by ``doc/plots.py`` from the CI run above.
 
 .. figure:: startup.png
 
@@ -423,10 +408,10 @@ Trim procedure at test, 27 C, as the trim bench runs it:
    recovery after a carry in the word (doc/notes/trim-search-false-set.md), and the check
    repeats one step up, the word changing while the monitor is off.
 4. Program the confirmed s. In the trim bench's runs below, its falling trip lay within
-   4.25 mV of 1.600 V.
+   3.75 mV of 1.600 V at 27 C.
 
-Trimmed accuracy, from the trim bench on the whole circuit with the core extracted (outside
-CI, doc/notes/trim-seeds.md):
+Trimmed accuracy, from the trim bench on the whole circuit with the core extracted, outside CI
+(doc/notes/trim-seeds.md, doc/notes/crossings.md):
 
 .. list-table::
    :header-rows: 1
@@ -436,18 +421,25 @@ CI, doc/notes/trim-seeds.md):
      - Falling trip (V)
      - Error from 1.600 V (mV)
      - Rows
-   * - ``make trim-check`` at 643a509: tt, slow_cold, fast_hot, 3 seeds each
-     - 1.59625 to 1.60231
-     - -3.75 to +2.31
+   * - CI's run of 702b9b0, whose configuration then held the trim bench: tt, slow_cold,
+       fast_hot, 3 seeds each
+     - 1.59659 to 1.60232
+     - -3.41 to +2.32
      - trim_trip (1.584 to 1.616 V) and trim_trip_half (1.592 to 1.608 V) met
-   * - ``make trim-seeds`` at 643a509: 30 seeds at tt
-     - 1.59575 to 1.60175
-     - -4.25 to +1.75, sigma 1.98
+   * - ``make trim-seeds`` at e886dad: 30 seeds at tt
+     - 1.59625 to 1.60375
+     - -3.75 to +3.75, sigma 2.34
      - both met on every seed
+   * - ``make crossings`` at e886dad: twelve crossings, no mismatch
+     - 1.59993 to 1.60367
+     - -0.07 to +3.67
+     - both met at every crossing
 
-The 30 seeds took codes from s = -7 to +6. The trim bench's rows are not in
-CI: its nine runs would take ``.ci/run`` past its 180 CPU-minutes, and they stand in
-``signoff/pending``.
+The 30 seeds took codes from s = -5 to +5. At 70 C the trimmed trip lies 3.4 to 3.7 mV above
+1.600 V at the crossings, because the search runs at 27 C and the predicted trip rises by about
+4 mV from 27 to 70 C. The trim bench's rows are not in CI: with its nine runs CI's run of
+702b9b0 took 227.5 CPU-minutes against a budget of 180 (doc/notes/ci-cost.md), and they stand
+in ``signoff/pending``.
 
 Error model
 -----------
@@ -480,44 +472,44 @@ decision with the cell 10 mV from the trip follows from that sigma through kA.
      - Noise at the cell (mV rms)
      - Wrong decision at 10 mV
    * - tt nominal
-     - 1.59997
-     - 1.59716
-     - 2.81
-     - 0.49987
+     - 1.60042
+     - 1.59750
+     - 2.91
+     - 0.49988
      - 0.31240
-     - -0.04
+     - 0.09
      - 1.22
      - 1e-16
    * - tt seeds 1, 2, 3
-     - 1.58429, 1.61207, 1.60199
-     - 1.58247, 1.60926, 1.60020
-     - 1.82, 2.81, 1.79
-     - 0.49537, 0.50406, 0.50084
-     - 0.31265, 0.31251, 0.31281
-     - -0.04, -0.27, 0.28
-     - 1.19, 1.24, 1.29
-     - 2e-17, 4e-16, 5e-15
+     - 1.59589, 1.60844, 1.57356
+     - 1.59189, 1.60754, 1.57075
+     - 4.00, 0.90, 2.81
+     - 0.49886, 0.50288, 0.49097
+     - 0.31218, 0.31264, 0.31262
+     - -0.66, -0.02, 0.95
+     - 1.27, 1.21, 1.25
+     - 2e-15, 5e-17, 6e-16
    * - slow_cold seeds 1, 2, 3
-     - 1.58843, 1.61362, 1.61046
-     - 1.58651, 1.61074, 1.60859
-     - 1.92, 2.88, 1.87
-     - 0.49665, 0.50452, 0.50344
-     - 0.31266, 0.31251, 0.31280
-     - -0.01, -0.25, 0.31
-     - 1.32, 1.39, 1.47
-     - 2e-14, 3e-13, 6e-12
+     - 1.60031, 1.61217, 1.57820
+     - 1.59620, 1.61017, 1.57534
+     - 4.11, 2.00, 2.86
+     - 0.50019, 0.50403, 0.49241
+     - 0.31216, 0.31265, 0.31262
+     - -0.63, 0.01, 0.97
+     - 1.44, 1.34, 1.40
+     - 2e-12, 5e-14, 5e-13
    * - fast_hot seeds 1, 2, 3
-     - 1.58496, 1.61723, 1.59758
-     - 1.58324, 1.61448, 1.59686
-     - 1.72, 2.75, 0.72
-     - 0.49559, 0.50568, 0.49947
-     - 0.31264, 0.31250, 0.31280
-     - -0.07, -0.29, 0.26
-     - 1.02, 1.05, 1.08
-     - 5e-23, 1e-21, 9e-21
+     - 1.59485, 1.61014, 1.57256
+     - 1.59397, 1.60939, 1.57188
+     - 0.88, 0.75, 0.68
+     - 0.49923, 0.50344, 0.49101
+     - 0.31217, 0.31263, 0.31261
+     - -1.36, -0.06, 0.58
+     - 1.06, 1.03, 1.06
+     - 3e-21, 2e-22, 1e-21
 
 The limit on the error is 10 mV (row model_trip, met at every corner with its three seeds). The
-model lies 0.7 to 2.9 mV above the transistors in every run, because the preamplifier lags the
+model lies 0.7 to 4.1 mV above the transistors in every run, because the preamplifier lags the
 window's 1 mV steps while vref sags with the falling cell. The comparator's systematic offset at
 tt without mismatch is held within 1.7 mV (row model_offset_tt).
 
@@ -618,8 +610,10 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
      - vref sigma 1.71% over 30 seeds at tt
      - schematic
    * - ``make crossings``
-     - eight crossings of the specification's ranges, every bench met
-     - schematic
+     - eight crossings of the specification's ranges for the blocks' benches, and twelve for
+       the trip, decide, model and trim benches, at e886dad; every figure within its row, the
+       stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0)
+     - extracted core
    * - ``make sleep-sweep``
      - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
      - extracted core
@@ -633,36 +627,37 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
      - the model bench's mismatch draws equal to the trip bench's at 10 runs
      - extracted core
    * - ``make trip-seeds``
-     - the untrimmed falling trip over 30 seeds at tt, 1.5543 to 1.6510 V, sigma 23.1 mV; one
-       seed of 30 stops at a Q2 unit (DR-22), its figure from a run on the other solver
+     - the untrimmed falling trip over 30 seeds at tt, 1.5648 to 1.6323 V, sigma 17.7 mV, every
+       seed through without a rerun
      - extracted core
    * - ``make trim-check``
-     - trim_trip and trim_trip_half met at three corners, three seeds each
+     - trim_trip and trim_trip_half at three corners, three seeds each (last run at 643a509;
+       the same runs were in CI's run of 702b9b0)
      - extracted core
    * - ``make trim-seeds``
-     - the trimmed falling trip over 30 seeds at tt, 1.59575 to 1.60175 V
+     - the trimmed falling trip over 30 seeds at tt, 1.59625 to 1.60375 V
      - extracted core
 
 Open items
 ----------
 
 Nothing of the specification is open. ``signoff/pending`` holds the trim bench's two rows
-(trim_trip and trim_trip_half, run outside CI by ``make trim-check`` because CI's budget has no
-room for them) and the design review's open findings DR-19 to DR-22. Five planted faults are
-caught in the CI run above: a start-up sensor sized at l 2u (startup_iref_slow, 105 us against
-60 us), one preamplifier input device sized 18 um wide (model_offset_tt, 4.96 mV against 1.7 mV),
-cap moved to the rising clock edge (logic_bench, 137 failures), the divider's tap switches drawn
-crossed (LVS of the divider) and the gates of trim bits 1 and 2 swapped (trim_step, a step of
--1.56%).
+(trim_trip and trim_trip_half, run outside CI by ``make trim-check`` and ``make trim-seeds``
+because CI's budget has no room for them) and the design review's open findings DR-19, DR-20,
+DR-25 and DR-26. Five planted faults are caught in the CI run above: a start-up sensor sized at
+l 2u (startup_iref_slow, 108 us against 60 us), one preamplifier input device sized 18 um wide
+(model_offset_tt, 4.99 mV against 1.7 mV), cap moved to the rising clock edge (logic_bench, 137
+failures), the divider's tap switches drawn crossed (LVS of the divider) and the gates of trim
+bits 1 and 2 swapped (trim_step_tt, a step of -1.56%).
 
-CI's run above took 34 min 7 s and 177.2 CPU-minutes of its 180, with other simulations running
-beside it on the same 8 cores; the run of 271e6e9 before it, with fewer beside it, took 158.1
-CPU-minutes. There, the trip bench at tt seed 1 stopped at a Q2 unit of the bandgap with KLU
-(DR-22); the trip and decide benches now run on Sparse, which runs CI's seeds through but stops
-seed 12 of ``make trip-seeds`` instead, so DR-22 stays open (doc/notes/sim-npn-klu.md).
+CI's run above took 25 min 33 s and 169.5 CPU-minutes of its 180, alone on the 8 cores. The
+machine read the same work about 30% slower than at 5601d0d, and with the trim bench inside it
+the run of 702b9b0 took 227.5 (doc/notes/ci-cost.md). No run of CI stopped at the npn13G2
+units; a hold-mode run that stops is run again from t = 0 at reltol 5e-5 and says so (DR-22,
+doc/notes/sim-npn-rerun.md).
 
 What was not shown: the rising trip is predicted by the model but not compared with the
 transistors; the noise figures are estimates from .noise; the order of cap's fall and sel's
-arrival at the tap was not measured in the whole circuit; the hold-mode benches are not run at
-the crossings (DR-21); and the trim's step and range come from the divider alone, while the
-whole circuit's trimmed trip comes from the trim bench outside CI.
+arrival at the tap was not measured in the whole circuit; the cause of the npn13G2 stop is not
+shown (DR-22); and the trim's step and range come from the divider alone, while the whole
+circuit's trimmed trip comes from the trim bench outside CI.

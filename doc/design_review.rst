@@ -148,9 +148,10 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        flag at 0; the code then jumps to three steps below the predicted one and rises one step
        at a time, four decisions each. The bench refuses a run whose first decision sets the
        flag.
-     - ``make trim-check`` (rows trim_trip and trim_trip_half, three corners, three seeds) and
-       ``make trim-seeds`` (30 seeds at tt), outside CI (doc/notes/trim-seeds.md). Open in CI:
-       the rows stand in ``signoff/pending``.
+     - Rows trim_trip and trim_trip_half (three corners, three seeds) in CI's run of 702b9b0,
+       ``make trim-seeds`` at e886dad (30 seeds at tt) and the twelve hold-mode crossings of
+       ``make crossings`` (doc/notes/trim-seeds.md, doc/notes/crossings.md). Open in CI: the rows
+       stand in ``signoff/pending``.
    * - DR-18
      - A blank fuse or a register after reset (trim word 00000) gave the lowest trip, 6% below
        the untrimmed design.
@@ -169,29 +170,75 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
    * - DR-20
      - The trim bench's runs did not fit CI's 180 CPU-minutes.
      - Medium
-     - The option xtrtol=7 was compared bench by bench at tt and slow_cold and not adopted: the
-       model bench at tt stopped with "timestep too small" at a Q2 unit
-       (doc/notes/sim-xtrtol.md). The trim bench (about 2.5 to 4 minutes a run, nine runs) is
-       therefore a make target, and its rows stand in ``signoff/pending``.
-     - Open: ``make trim-check`` outside CI; CI's printed CPU time without the trim bench
-       (doc/notes/trim-seeds.md).
+     - xtrtol 7 was compared again bench by bench and taken by the ramp, startup, charge, sleep
+       and model benches, whose figures held; the trip, decide and trim runs at tt stopped with
+       it, so they stay without it (doc/notes/sim-xtrtol.md). The trip bench no longer needs
+       nominal runs, and a planted trim fault aims at a one-run row. On this machine CI read 28%
+       slower than at 5601d0d for the same work, and with the trim bench it took 227.5
+       CPU-minutes, so the bench and its rows stay outside CI (doc/notes/ci-cost.md).
+     - Open: ``make trim-check`` and ``make trim-seeds`` outside CI; .ci/run's printed CPU time,
+       169.5 CPU-minutes at 7491e23 without the trim bench and 227.5 at 702b9b0 with it.
    * - DR-21
      - At crossings of the specification's ranges the trip bench stopped before its first
        decision: latch_h is lifted to 0.19 to 0.35 V for a few nanoseconds as vbat_sw rises,
        against the bench's 0.3 V check.
      - Medium
-     - Not yet found or mended.
-     - Open: the hold-mode benches are not yet in ``make crossings``.
+     - While vbat_sw rises, x in the latch shifter lags the rail by up to 0.4 V, so out_h has no
+       pull-down, and the channels of the comparator's reset PMOS, whose gates are on latch_h,
+       couple about 100 nA into it. A weak hold-down in ls_up (sg13_hv NMOS w 0.5u l 2u from
+       out_h to vss, gated by in_b from the 1.2 V side) holds out_h low while in is low. latch_h
+       now peaks at 17 to 33 mV at wake (doc/notes/ls-up-latch-wake.md).
+     - ``make crossings`` at e886dad: the trip, decide, model and trim benches gave their
+       figures and met their rows at all twelve hold-mode crossings, sf at 0 C and ss at 0 C
+       with bcs passives among them (doc/notes/crossings.md).
    * - DR-22
      - One seed of 30 of the trip bench at tt stopped with "timestep too small" at a Q2 unit of
        the bandgap.
      - Medium
-     - The same stop came into CI's run of 271e6e9 at tt seed 1 (129.5 us, 7 ns after a latch
-       edge). The trip and decide benches now run on Sparse, which runs CI's seeds through with
-       the same figures as KLU; over 30 seeds it stops seed 12 instead, so the solver only moves
-       the stop. The cause is not found (doc/notes/sim-npn-klu.md).
-     - Open. ``make trip-seeds`` on KLU and on Sparse, 29 of 30 seeds each, every seed's figure
-       from one or the other (doc/notes/trip-seeds.md).
+     - The cause is not shown. A thousand times the card's epi charge (qco) or no epi resistance
+       (rci) leaves the stop at the same instant, so quasi-saturation is not it; tighter
+       tolerances carry the seed through and xtrtol 7 makes stops likelier. Every hold-mode bench
+       (trip and decide as commands now, model, trim) reruns a stopped run from t = 0 with
+       reltol 5e-5 and without xtrtol, and prints that it did (doc/notes/sim-npn-rerun.md).
+     - tests/test_recover.py; ``make trip-seeds`` and ``make trim-seeds`` at e886dad, 30 of 30
+       seeds each; the model run at sf_hot_low in ``make crossings``, rerun after a stop.
+   * - DR-23
+     - ``let fell = v(flag)[n] > 0.6`` in the hold-window deck redirected output to a file
+       named 0.6, so a falling window that ended without a toggle still ran the rising window,
+       and the decide bench's guard could not fire.
+     - Medium
+     - Comparisons in ``let`` use gt and lt; a falling window that ends without a toggle stops
+       the deck with its own message.
+     - tests/test_hold_deck.py: the windows run in ngspice on a stub front end whose flag never
+       sets and end with that message; no ``let`` in benches/ or model/ compares with < or >.
+   * - DR-24
+     - The CPU budget did not close through stage 7: xtrtol's saving was counted from an older
+       comparison, and the trim bench's cost was not in it.
+     - Medium
+     - Every saving and cost is measured: xtrtol was compared again bench by bench and taken
+       where the figures held (doc/notes/sim-xtrtol.md), and CI's cost is recorded bench by
+       bench (doc/notes/ci-cost.md).
+     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0 and 7491e23, and the total
+       that .ci/run prints (169.5 CPU-minutes at 7491e23, above the 165 target, on a machine
+       that read the same work about 30% slower than at 5601d0d).
+   * - DR-25
+     - A schematic fault stops reaching the simulation once its block is drawn.
+     - High
+     - Planned with the comparator's and ibias's layouts (architecture, stage 6).
+     - Open: no further block is drawn yet.
+   * - DR-26
+     - A settle count of 40 decides before the reference has settled at slow_cold.
+     - High
+     - Planned: the bandgap's start-up reworked first, and a startup row at 0.3 mV by 35 us.
+     - Open: not built yet (architecture, stage 7).
+   * - DR-27
+     - A recovery that resumed the npn stop from a later instant could not restore the
+       sequencer inside d_cosim.
+     - Medium
+     - A recovery is a full rerun from t = 0 with reltol 5e-5 and without xtrtol. The stopped
+       run's deck and logs stay beside the new ones and the figure reruns counts it.
+     - tests/test_recover.py, and equal figures from a recovered run and from runs that did not
+       stop (doc/notes/sim-npn-rerun.md).
    * - C1
      - The start-up bench could take a drifting reference as final.
      - Medium

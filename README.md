@@ -84,65 +84,63 @@ configuration `signoff/kosdip_core.toml` judges the core on signoff's own extrac
 ## Results
 
 The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone of commit b60a47f (`.ci/run`: both configurations SIGNOFF PASS; 34 min 7 s wall and
-177.2 CPU-minutes of its 180 on 8 cores, with other simulations running beside it; the run of
-271e6e9 before it, with fewer beside it, took 158.1). In the whole-circuit benches the bandgap
-and the divider are the extracted layout (capacitance only, rhigh units joined by
-`layout/reduce.py`) and the other blocks are schematics with estimated wire loads, with the
-trim pins low (the untrimmed code). The model's figures are computed from inputs measured on
-that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd 1.08 V,
-cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V, passives bcs). A row
-with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and model benches set
-the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same figures with their
-plots.
+clean clone of commit 7491e23 (`.ci/run`: both configurations SIGNOFF PASS; 25 min 33 s wall
+and 169.5 CPU-minutes of its 180 on 8 cores, alone on the machine; doc/notes/ci-cost.md). In the
+whole-circuit benches the bandgap and the divider are the extracted layout (capacitance only,
+rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with estimated
+wire loads, with the trim pins low (the untrimmed code). The model's figures are computed from
+inputs measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold
+(ss, 0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
+passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and
+model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
+figures with their plots.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5558 to 1.6108 | 1.5596 to 1.6122 | 1.5573 to 1.6160 | trip |
+| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5723 to 1.6174 | 1.5763 to 1.6202 | 1.5725 to 1.6218 | trip |
 | trip_fall_50mv (stretch), 5 seeds | 1.55 to 1.65 V | met | met | met | trip |
-| hysteresis, 5 seeds | 40 to 120 mV | 76.6 to 78.6 | 76.8 to 78.9 | 76.2 to 78.8 | trip |
+| hysteresis, 5 seeds | 40 to 120 mV | 76.9 to 79.6 | 77.6 to 79.7 | 76.9 to 79.3 | trip |
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
-| charge, 3 seeds | 0.5 nC | 0.234 | | | charge |
-| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0723 | sleep |
-| model_trip, 3 seeds: model less transistors | 10 mV | 2.81 | 2.88 | 2.75 | model |
+| charge, 3 seeds | 0.5 nC | 0.228 | | | charge |
+| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0710 | sleep |
+| model_trip, 3 seeds: model less transistors | 10 mV | 4.00 | 4.11 | 0.88 | model |
 | function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
-| startup_iref, 3 seeds | 60 us | 7.3 | 13.3 | 7.0 | startup |
-| startup_vref, 3 seeds | 60 us | 31.7 | 46.2 | 32.9 | startup |
-| startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0 | startup |
+| startup_iref, 3 seeds | 60 us | 7.2 | 13.0 | 6.9 | startup |
+| startup_vref, 3 seeds | 60 us | 30.1 | 44.9 | 32.6 | startup |
+| startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0.01 uV, 0 | startup |
 | npn_vce | 1.5 V | 0.656 | 0.666 | 0.585 | startup |
 | stability: phase margin | 45 deg | 57.5 | 52.3 | 65.7 | stab |
 | logic_bench: failures | 0 | 0 | | | logic (Icarus) |
 | logic_reset: unknown outputs | 0 | 0 | | | reset (Icarus) |
 | flow_slack_slow, flow_slack_fast | 0 ns | 0.375 (slow corner), 0.098 (fast corner) | | | flow |
 | flow_violations | 0 | 0 | | | flow |
-| model_offset_tt: clocked offset without mismatch | +-1.7 mV | -0.043 | | | model |
-| dr1_cap_inside_latch | > 0 ns | 514.1 | 515.8 | 514.3 | ramp |
-| dr2_first_hold_decision | 64 us | 67.49 | 67.49 | 67.49 | trip |
-| startup_iref_slow | 60 us | | 13.0 | | startup |
+| model_offset_tt: clocked offset without mismatch | +-1.7 mV | 0.092 | | | model |
+| dr1_cap_inside_latch | > 0 ns | 513.9 | 515.7 | 514.1 | ramp |
+| dr2_first_hold_decision, 5 seeds | 64 us | 67.49 | 67.49 | 67.49 | trip |
+| startup_iref_slow | 60 us | | 13.1 | | startup |
 | dr10_no_sample: on_h pulses, cell before vdd | 0 | 0 | 0 | 0 | vbat_first |
-| dr10_flag_low | 0.3 V | 0.01 mV | 0.09 mV | 0.01 mV | vbat_first |
+| dr10_flag_low | 0.3 V | 0.02 mV | 0.07 mV | 0.01 mV | vbat_first |
 | dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0013 | 0.070 | vbat_first |
 | core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5695 to 1.6214 over the three corners | | | core |
 | trim_step (kosdip_core), 3 seeds, every code | 0.25 to 0.6% | 0.380 to 0.560 | 0.377 to 0.564 | 0.379 to 0.563 | trim_dc |
+| trim_step_tt (kosdip_core), no mismatch, every code | 0.25 to 0.6% | 0.385 to 0.538 | | | trim_dc |
 | trim_range_low, trim_range_high (kosdip_core), 3 seeds | 6% min | 6.42, 7.32 | 6.42, 7.32 | 6.42, 7.32 | trim_dc |
 | trim_hysteresis (kosdip_core), 3 seeds, every code | 40 to 120 mV | 62.6 to 89.7 | 62.7 to 89.7 | 62.7 to 90.1 | trim_dc |
 | trim_switch_ron (kosdip_core), 3 seeds | 5% of a unit | 1.39 | 1.61 | 1.70 | trim_dc |
 
-The worst of each row is shown, or the range where the row has seeds. At the nominal sample
-the trip bench reads a falling trip of 1.5989, 1.6017 and 1.6020 V and a rising trip of 1.6769,
-1.6804 and 1.6802 V at tt, slow_cold and fast_hot. Both drawn cells pass DRC and LVS, and the
-five planted faults are caught: an ibias start-up sensor sized at l 2u (startup_iref_slow,
-105 us), a preamplifier input device sized 18 um wide (model_offset_tt, 4.96 mV), cap moved to
-the rising clock edge (logic_bench, 137 failures), the divider's tap switches drawn crossed
-(LVS) and two trim bits' gates swapped (trim_step, -1.56%).
+The worst of each row is shown, or the range where the row has seeds. Both drawn cells pass DRC
+and LVS, and the five planted faults are caught: an ibias start-up sensor sized at l 2u
+(startup_iref_slow), a preamplifier input device sized 18 um wide (model_offset_tt), cap moved to
+the rising clock edge (logic_bench), the divider's tap switches drawn crossed (LVS) and two trim
+bits' gates swapped (trim_step_tt).
 
-The trim bench (outside CI; its rows stand in `signoff/pending`, since with its nine runs CI
-would pass 180 CPU-minutes): `make trim-check` at 643a509 met trim_trip (1.584 to 1.616 V) and
-trim_trip_half (1.592 to 1.608 V) at the three corners with three seeds, 1.59625 to 1.60231 V;
-`make trim-seeds` trimmed 30 seeds at tt to 1.59575 to 1.60175 V (sigma 1.98 mV), against an
-untrimmed 1.5543 to 1.6510 V (sigma 23.1 mV) over the same seeds (`make trip-seeds`, where one
-seed of 30 stops at a Q2 unit, DR-22; doc/notes/trip-seeds.md).
+The trim bench (outside CI; its rows stand in `signoff/pending`, since with its nine runs CI's
+run of 702b9b0 took 227.5 CPU-minutes against 180): in that run trim_trip (1.584 to 1.616 V)
+and trim_trip_half (1.592 to 1.608 V) were met at the three corners with three seeds, 1.59659
+to 1.60232 V; `make trim-seeds` at e886dad trimmed 30 seeds at tt to 1.59625 to 1.60375 V (sigma
+2.34 mV), against an untrimmed 1.5648 to 1.6323 V (sigma 17.7 mV) over the same seeds (`make
+trip-seeds`; doc/notes/trim-seeds.md, doc/notes/trip-seeds.md).
 
 Records outside CI, each in a note in `doc/notes/`: vref over 30 seeds at tt (`make
 vref-seeds`, sigma 1.71% on the schematic), the crossings of the specification's ranges (`make
@@ -150,7 +148,9 @@ crossings`), the sleep current over temperature and the cell's range (`make slee
 trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt), a year of hourly
 samples and the wrong-decision curve (`make model-records`), the model bench's mismatch draws
 beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
-trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`).
+trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`). `make crossings` also
+runs the trip, decide, model and trim benches at twelve crossings of skewed MOS, passives and
+supplies, where every figure met its row at e886dad (doc/notes/crossings.md).
 
 ## Use
 
@@ -180,7 +180,10 @@ While designing, one bench at one corner:
 - `rtl/`: the sequencer and its d_cosim wrapper; `rtl/tb/` holds its self-checking testbench,
   the behavioural front end it runs against, and the reset test.
 - `benches/`: one ngspice deck a bench, with `benches/include/` for the pieces the decks share;
-  `benches/measure.py` and `benches/post.py` turn each run's table into figures.
+  `benches/measure.py` and `benches/post.py` turn each run's table into figures. The hold-mode
+  benches are commands (`hold.py` for trip and decide, `trim.py`, and the model's `bench.py`),
+  which run their deck again from t = 0 at reltol 5e-5 if ngspice stops it with "timestep too
+  small" (doc/notes/sim-npn-rerun.md).
 - `model/`: the error model (`errors.py`), its command bench (`bench.py`, with the deck
   templates `benches/model.sp` and `benches/model_noise.sp`) and its records (`records.py`).
 - `flow/`: the sequencer through the kit's stock OpenROAD flow, the kit's fill and DRC deck, and
@@ -189,7 +192,7 @@ While designing, one bench at one corner:
   layout plots (`plot.py`, which generates `doc/layout_*.png`).
 - `signoff/`: the locked limits (a copy, never edited), the two configurations and `pending`.
 - `sweeps/`: configurations that CI does not run (crossings, vref seeds, the model's draws, the
-  trim bench).
+  trim bench with its rows in `trim_bench.toml`).
 - `tests/`: tests of the measurements, the model and the flow's readers, and the planted faults
   in `tests/faults/`.
 - `doc/`: the datasheet (`datasheet.rst`, with `plots.py`, which generates its plots by `make

@@ -37,7 +37,78 @@ and back), so at each crossing only its MOS, temperature, vdd and passives chang
 The charge bench is left out because its row is defined at tt only, and the blocks it sums are
 covered by the benches above.
 
-## Results
+## The hold-mode benches' crossings
+
+The trip, decide, model and trim benches run at twelve more crossings, in one sweep of `make
+crossings` (HOLD_CROSSINGS in the Makefile): sf and fs MOS at 0 C with bcs passives and at 70 C
+with wcs passives (against the locked corners' pairing of cold with wcs and hot with bcs), ss
+with bcs and ff with wcs, each at vdd 1.08 V with the cell at 1.45 V (low) and at vdd 1.32 V with
+the cell at 2.8 V (high). The benches set the cell themselves, so the cell of a crossing does not
+act on them. The trim bench searches at 27 C and then measures the trip at the crossing's own
+temperature.
+
+| crossing | MOS | temp | vdd | cell | res, cap, hbt |
+|---|---|---|---|---|---|
+| sf_cold_low, sf_cold_high | sf | 0 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | bcs |
+| sf_hot_low, sf_hot_high | sf | 70 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | wcs |
+| fs_cold_low, fs_cold_high | fs | 0 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | bcs |
+| fs_hot_low, fs_hot_high | fs | 70 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | wcs |
+| ss_bcs, ss_bcs_high | ss | 0 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | bcs |
+| ff_wcs_low, ff_wcs | ff | 70 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | wcs |
+
+### Results at e886dad
+
+`make crossings SWEEP_JOBS=4` at commit e886dad, nominal, bandgap and divider extracted and
+reduced, every other block as schematic with ls_up's hold-down on out_h (ls-up-latch-wake.md).
+Every one of the 48 hold-mode runs gave its figures and met every row it serves (trip_fall and
+its stretch, hysteresis, decide, decide_time, model_trip, model_offset_tt's limit,
+dr2_first_hold_decision, trim_trip and trim_trip_half). Before the hold-down the trip bench
+stopped at sf_cold_high and ss_bcs before its first decision (DR-21). The model run at sf_hot_low
+stopped at 87.031 us at the Q2 unit x264 and was run again from t = 0 at reltol 5e-5, as every
+hold-mode bench now does (sim-npn-rerun.md); no other run stopped.
+
+| crossing | trip fall (V) | rise (V) | hysteresis (mV) | decide errors | decide flag (us) | model less transistors (mV) | offset (mV) | trim s | trimmed fall (V) | reruns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_low | 1.60024 | 1.67833 | 78.08 | 0 | 67.98 | 2.80 | +0.055 | 0 | 1.60015 | 0 |
+| sf_cold_high | 1.60031 | 1.67842 | 78.10 | 0 | 67.98 | 2.84 | +0.067 | 0 | 1.60010 | 0 |
+| sf_hot_low | 1.60358 | 1.68179 | 78.20 | 0 | 67.98 | 2.96 | +0.107 | 0 | 1.60341 | 1 |
+| sf_hot_high | 1.60364 | 1.68186 | 78.21 | 0 | 67.98 | 3.00 | +0.118 | 0 | 1.60339 | 0 |
+| fs_cold_low | 1.60040 | 1.67850 | 78.09 | 0 | 67.98 | 2.88 | +0.084 | 0 | 1.60036 | 0 |
+| fs_cold_high | 1.60045 | 1.67856 | 78.10 | 0 | 67.98 | 2.98 | +0.114 | 0 | 1.60032 | 0 |
+| fs_hot_low | 1.60371 | 1.68193 | 78.21 | 0 | 67.98 | 3.02 | +0.125 | 0 | 1.60367 | 0 |
+| fs_hot_high | 1.60375 | 1.68197 | 78.21 | 0 | 67.98 | 3.13 | +0.162 | 0 | 1.60364 | 0 |
+| ss_bcs | 1.60032 | 1.67841 | 78.08 | 0 | 67.98 | 2.95 | +0.101 | 0 | 1.59993 | 0 |
+| ss_bcs_high | 1.60041 | 1.67851 | 78.09 | 0 | 67.98 | 2.98 | +0.112 | 0 | 1.60038 | 0 |
+| ff_wcs_low | 1.60362 | 1.68184 | 78.21 | 0 | 67.98 | 2.86 | +0.075 | 0 | 1.60338 | 0 |
+| ff_wcs | 1.60365 | 1.68187 | 78.21 | 0 | 67.98 | 2.93 | +0.098 | 0 | 1.60336 | 0 |
+
+The first hold decision came 67.486 to 67.488 us after hold rose in every trip run. The trimmed
+trip lies within 0.5 mV of 1.600 V at 0 C and 3.4 to 3.7 mV above it at 70 C, because the search
+runs at 27 C and the predicted trip (vref over tap A's ratio) rises by 3.9 to 4.2 mV from 27 C
+to 70 C at these crossings (found_pred_v against window_pred_v in the trim runs).
+
+The target exited with status 1, because at the same commit the stab bench at ss_bcs found the
+bandgap's off state as its operating point (stab-extracted-operating-point.md). With the
+shifters' states among its nodesets (commit 702b9b0) `signoff sim sweeps/crossings.toml stab
+--corner tt,slow_cold,fast_hot,ss_bcs,ff_hot_low,tt_low_highvdd,sf,fs,ff_wcs,ss_cold_low
+--samples 0` gives figures everywhere. The other benches of the eight crossings below, run in
+the same `make crossings`, met every limit:
+
+| crossing | iref (us) | vref (us) | npn VCE (V) | phase margin (deg) | vref/kA (V) | ramp toggle errors | cap to latch_h (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | 13.1 | 37.8 | 0.658 | 56.8 | 1.5997 | 0 | 514.0 |
+| ff_hot_low | 6.2 | 25.0 | 0.545 | 65.9 | 1.6030 | 0 | 514.9 |
+| tt_high_lowvdd | 7.1 | 28.7 | 0.672 | not chosen | not chosen | 0 | 514.7 |
+| tt_low_highvdd | 7.7 | 33.4 | 0.619 | 57.8 | 1.6000 | 0 | 513.6 |
+| sf | 7.2 | 29.9 | 0.658 | 57.7 | 1.5994 | 0 | 513.9 |
+| fs | 7.1 | 29.3 | 0.655 | 57.3 | 1.5995 | 0 | 514.0 |
+| ss_bcs | 13.0 | 30.8 | 0.650 | 62.1 | 1.6014 | 0 | 514.9 |
+| ff_wcs | 6.8 | 32.8 | 0.603 | 57.1 | 1.6041 | 0 | 514.7 |
+
+sleep at ff_wcs gave 0.070 nA, and vbat_first at ff_hot_low, tt_high_lowvdd and tt_low_highvdd
+no on_h pulse, the flag at most 61 uV and at most 0.038 nA once vdd is up (0.040 nA before it).
+
+## Earlier results
 
 Every run is nominal, made by `signoff sim sweeps/crossings.toml BENCHES --corner NAME
 --samples 0` (what `make crossings` runs). The netlist changed while the runs went on, so each

@@ -2,12 +2,17 @@
 
 A deck that holds XSPICE devices (the sequencer runs through d_cosim) gets trtol 1 for the
 whole circuit, because ngspice lowers it for all devices once such parts are present. The
-option xtrtol=7 gives the analog devices the default of 7 again. The option is not adopted.
-It saves about 30% of the time of the hold-mode benches, and all figures but two held their
-criteria. The model bench at tt without mismatch stops with "timestep too small" at a Q2 unit
-of the extracted bandgap, which leaves the row model_offset_tt without its only corner.
+option xtrtol=7 gives the analog devices the default of 7 again. Since e886dad the ramp,
+startup, charge, sleep and model benches carry `.options xtrtol=7` in their own decks. The trip
+and decide benches take it only where their decks have no hold-mode latch edge (the last section),
+the trim and vbat_first benches do not take it, and the stability deck holds no XSPICE device.
 
-## Runs
+The option was compared twice, at 8f16dc4 (first comparison, below) and at cb9e78b (second
+comparison, at the end). Each figure is held to the criteria listed with the first comparison. A bench takes
+the option only if its figures met them at tt and slow_cold and its runs went through with it.
+The reasons a bench was left out are given with the second comparison.
+
+## First comparison, at 8f16dc4
 
 Both sets of runs were made at commit 8f16dc4, with and without xtrtol=7 in the
 configuration's [spice] options (`method=gear reltol=1e-4 cshunt=1e-15` otherwise):
@@ -23,7 +28,7 @@ log prints. The trip and model logs print none. For those benches the rows of th
 table (hold.dat, and the transient's model.dat) are counted, which agree with the logs
 wherever both exist.
 
-## The model bench's stop
+### The model bench's stop
 
 With the option, the model bench at tt stops at 93.035 us with "Timestep too small ... trouble
 with xafe.xbg.x264", an npn13G2 unit on nq2 in the extracted bandgap (a Q2 unit). The second
@@ -38,7 +43,7 @@ The bench reports "the window does not start 12 mV above the model's trip" and n
 simulator's message, because the control script goes on after the aborted transient. The stop
 is only in model.err. The command still exits with 1 and the row fails.
 
-## Criteria
+### Criteria
 
 Each figure is held to a criterion of its own:
 
@@ -56,12 +61,12 @@ Each figure is held to a criterion of its own:
 | vref at the model's prediction | 0.15 mV (0.5 mV at the cell) |
 | noise figures, wrong-decision probability | 1% |
 
-## Figures at tt and slow_cold without mismatch
+### Figures at tt and slow_cold without mismatch
 
 "Without" and "with" refer to xtrtol=7. The last column is the largest difference over both
 corners.
 
-### ramp
+#### ramp
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
@@ -72,7 +77,7 @@ corners.
 | flag_sequence | 110001 | 110001 | 110001 | 110001 | 0 |
 | cap_to_latch_ns | 514.061 | 514.046 | 515.758 | 515.743 | 0.015 ns |
 
-### trip
+#### trip
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
@@ -84,7 +89,7 @@ corners.
 | pred_rise_v | 1.67996 | 1.67996 | 1.68283 | 1.68283 | below 10 uV |
 | step_mv | 0.5 | 0.5 | 0.500001 | 0.5 | 1 nV |
 
-### decide
+#### decide
 
 The four times are printed in seconds and are given here in us.
 
@@ -103,7 +108,7 @@ The four times are printed in seconds and are given here in us.
 | hold_fall_v | 1.59852 | 1.59852 | 1.60026 | 1.60026 | below 10 uV |
 | hold_rise_v | 1.68321 | 1.68321 | 1.68608 | 1.68608 | below 10 uV |
 
-### startup
+#### startup
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
@@ -115,7 +120,7 @@ The four times are printed in seconds and are given here in us.
 | vref_drift_uv | 0 | 0 | 0 | 0.01 | 0.01 uV |
 | iref_drift_pct | 0 | 0 | 0 | 0 | 0 |
 
-### stab
+#### stab
 
 The option does not act on the stability deck, which holds no XSPICE device. Its figures and
 time points are the same with and without it.
@@ -128,21 +133,21 @@ time points are the same with and without it.
 | pm_deg | 57.4976 | 52.346 |
 | g180_db | -12.53886 | -10.56401 |
 
-### charge
+#### charge
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
 | per_sample_nc | 0.239342 | 0.239330 | 0.156329 | 0.156315 | 0.009% |
 | busy_us | 68.2037 | 68.2041 | 68.2039 | 68.2041 | 0.4 ns |
 
-### sleep
+#### sleep
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
 | ibat_na | 0.00178831 | 0.00178283 | 0.00116748 | 0.00116598 | 5.5 fA |
 | ibat_late_na | 0.00141406 | 0.00140640 | 0.000828895 | 0.000828489 | 7.7 fA |
 
-### vbat_first
+#### vbat_first
 
 | figure | tt without | tt with | slow_cold without | slow_cold with | largest difference |
 |---|---|---|---|---|---|
@@ -165,7 +170,7 @@ the same depth with and without the option, but its rebound grows from 0.02 and 
 0.54 and 0.53 mV, with 20 or 21 time points in its 10 ns against 32. The row dr10_flag_low
 holds this figure under 0.3 V.
 
-### model
+#### model
 
 The tt run with the option stopped (see above) and gave no figures.
 
@@ -190,7 +195,7 @@ The tt run with the option stopped (see above) and gave no figures.
 | decisions | 25 | none | 26 | 26 | 0 |
 | run_s | 70.9 | none | 71.3 | 54.7 | wall time, not compared |
 
-## Figures at tt, samples 1 and 2
+### Figures at tt, samples 1 and 2
 
 The trip figures of both samples were the same to the printed digit with and without the
 option. The model bench ran through in both samples.
@@ -211,7 +216,7 @@ option. The model bench ran through in both samples.
 
 The other model figures moved by at most 40 uV at the cell (model_rise_v) and 0.002% in noise.
 
-## Times and time points
+### Times and time points
 
 Times are wall times with three runs side by side. The decide bench's points are the sum of
 its four transients.
@@ -240,11 +245,104 @@ its four transients.
 Leaving out the model bench, the runs took 979 s with the option against 1395 s without it,
 30% less. The trip bench had 41% fewer time points and the decide bench 30% fewer.
 
-## Decision
+### Decision at 8f16dc4
 
-The configuration keeps `method=gear reltol=1e-4 cshunt=1e-15` without xtrtol. With the option,
+The configuration kept `method=gear reltol=1e-4 cshunt=1e-15` without xtrtol. With the option,
 the model bench at tt without mismatch stops at a Q2 unit and model_offset_tt is left with no
 run. The trips and the decisions held their criteria. flag_v and vbat_sw_max_v moved beyond
 their resolution, though far from any limit. The time saved is about 30%. The option can be
 judged again once the npn13G2 stops near the latch's falling edge are understood, and the
 vbat_sw peak on the cell's rise is then worth a second look.
+
+## Second comparison, at cb9e78b
+
+The trip and decide benches were commands by then, and every hold-mode bench reran a stopped
+run from t = 0 with reltol 5e-5 (doc/notes/sim-npn-rerun.md). The runs without the option are
+`signoff sim signoff/kosdip.toml ramp trip decide startup charge sleep vbat_first model --corner
+tt,slow_cold --samples 0` at cb9e78b, and the trim bench's `signoff sim sweeps/trim.toml trim
+--corner tt,slow_cold --samples 0`. The runs with it are the same with xtrtol=7 added to the
+configuration's [spice] options, so that their reruns kept it. Up to ten ngspice runs shared
+the 8 cores, so the times are wall times under load.
+
+| bench | figure | tt without | tt with | slow_cold without | slow_cold with |
+|---|---|---|---|---|---|
+| ramp | toggle_errors, sets, clears, flag_sequence | 0, 1, 1, 110001 | the same | 0, 1, 1, 110001 | the same |
+| ramp | cap_to_latch_ns | 514.061 | 514.046 | 515.751 | 515.741 |
+| startup | iref_us | 7.10029 | 7.08757 | 13.0471 | 13.0597 |
+| startup | vref_us | 29.5923 | 29.5945 | 44.7691 | 44.7756 |
+| startup | vref_v, iref_na, drifts | 0.499734, 195.997, 0, 0 | the same | 0.500746, 163.248, 0, 0 | the same |
+| charge | per_sample_nc | 0.219438 | 0.219422 | 0.146495 | 0.146490 |
+| charge | busy_us | 68.2041 | 68.2041 | 68.2031 | 68.2041 |
+| sleep | ibat_na | 0.00178837 | 0.00178282 | 0.00116762 | 0.00116605 |
+| sleep | ibat_late_na | 0.00141409 | 0.00140647 | 0.000829007 | 0.000828537 |
+| vbat_first | vbat_sw_max_v | 0.00524671 | 0.00517951 | 0.00472696 | 0.00465509 |
+| vbat_first | flag_v | 0.0000103594 | 0.000537917 | 0.0000925092 | 0.000529579 |
+| vbat_first | ibat_na, ibat_late_na, ibat_novdd_na | 0.000623, 0.000616, 0.001612 | within 2 fA | 0.0000811, 0.0000764, 0.001345 | within 3 fA |
+| model | trip_error_mv | 2.80662 | 2.78288 | 2.90934 | 2.88494 |
+| model | transistor_fall_v | 1.59716 | 1.59716 | 1.59996 | 1.59996 |
+| model | offset_mv | -0.0434 | -0.0507 | -0.0126 | -0.0197 |
+| model | vref_predict_v | 0.499468 | 0.499467 | 0.501513 | 0.501526 |
+| model | noise_uv | 380.762 | 380.758 | 425.520 | 425.514 |
+| trip | fall_v | 1.59891 | stopped | 1.60173 | 1.60123 |
+| trip | rise_v, hyst_mv | 1.67692, 78.003 | stopped | 1.68036, 78.6235 | 1.68036, 79.1235 |
+| decide | errors, flag_us | 0, 67.9841 | stopped | 0, 67.9841 | the same |
+| decide | hold_fall_v, hold_rise_v | 1.59719, 1.67854 | stopped | 1.60000, 1.68148 | the same |
+| trim | trim_code, fall_v | 0, 1.59875 | 0, 1.59875 after a rerun | 0, 1.60126 | the same |
+
+The model's other figures moved by at most 40 uV at the cell and 0.1% in the wrong-decision
+chance. The trim bench's other figures were equal to the printed digit.
+
+With the option, the trip and decide runs at tt stopped at 85.034 us at the Q2 unit x264, in
+the falling window, and their reruns, which kept the option, stopped again at 175.03 and 139.03
+us. The trim run at tt stopped and its rerun went through. A run of the trip deck at tt with
+xtrtol 7 and abstol 1e-13 went through with the figures of the run without the option, and seed
+12 with the same two settings stopped at 123.03 us. In a later set with the option in the trip
+and decide decks only, decide at tt seed 1 stopped at 105.04 us, before that set was stopped to
+free the machine for the runs of e886dad.
+
+| bench | tt without (s) | tt with (s) | slow_cold without (s) | slow_cold with (s) |
+|---|---|---|---|---|
+| ramp | 171 | 124 | 168 | 131 |
+| startup | 67 | 42 | 64 | 46 |
+| charge | 44 | 32 | 44 | 43 |
+| sleep | 79 | 82 | 104 | 83 |
+| vbat_first | 89 | 75 | 78 | 85 |
+| model | 118 | 72 | 112 | 70 |
+| trip | 232 | 173, stopped | 240 | 159 |
+| decide | 320 | 135, stopped | 325 | 208 |
+| trim | 208 | 252, with a rerun | 200 | 114 |
+
+The trip run at slow_cold counted 34,826 accepted and 11,333 rejected time points without the
+option and 20,713 and 5,877 with it.
+
+### Decision at cb9e78b
+
+- ramp, startup, charge, sleep: every figure within its criterion at both corners; they take
+  the option.
+- model: its runs went through at both corners, and every figure held its criterion (the clocked
+  offset moved by 7 uV against 0.17 mV); it takes the option.
+- vbat_first: the flag's rebound after the reset's release grew from 10 and 93 uV to 0.53 mV, and
+  the peak of vbat_sw moved by 67 and 72 uV, against 10 uV; it stays without the option.
+- trip and decide: the runs at tt stopped, twice with the option kept in the rerun, and at
+  slow_cold the falling trip moved by one decision step (0.50 mV). Of the five hold-mode runs at
+  tt that ended with the option, four stopped (trip, decide, trim, decide seed 1) and the model
+  ran through. A rerun costs about 1.2 times a run without the option (seed 12 at reltol 5e-5),
+  so at that rate the option costs more than it saves; they stay without it.
+- trim: its run at tt did not go through with the option, so it stays without it.
+
+## The hold-mode decks' quiet parts, at 7491e23
+
+The stops with the option came in the hold-mode windows, 7 to 35 ns after a latch edge. Two
+parts of those decks have no such edge, or only one: the settle before the first hold decision
+(0 to 68.8 us) and the decide bench's four cold samples. ngspice takes `option xtrtol=...` from
+the control script for the next transient or resume, so hold_windows.spice now runs the settle
+with xtrtol 7 and the windows with 1, and decide.sp runs its cold samples with 7. A rerun after a
+stop leaves both lines out.
+
+`signoff sim signoff/kosdip.toml trip decide --corner tt,slow_cold --samples 2` with the change
+gave every figure of the trip and decide benches (trips, predicted trips, hysteresis, first
+decision, wrong flags, strobe to flag, hold trips) equal to the printed digit to those of CI's
+run of 7491e23 on the same four seeds. A trip run counted 33,225 to 33,828 accepted time points
+against 34,225 at tt seed 1 before, 2 to 3% fewer, since the windows hold most of them. A cold
+sample of the decide bench counted 3,400 to 3,418 against 4,709 to 4,818 in the twelve runs of
+`make crossings` at e886dad, about 28% fewer.

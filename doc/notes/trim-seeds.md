@@ -1,11 +1,64 @@
 # Trim records: the trimmed falling trip over seeds
 
-2026-12-22, the trim bench (benches/trim.py) on the whole circuit with the core extracted, the
-other blocks schematics, outside CI. The search runs at 27 C with the cell at 1.5964 V (1.600 V
-less half a nominal step); the falling trip at the code found is measured in the trip bench's
-hold-mode window (0.5 mV a decision near the trip) at the corner's own temperature.
+2026-12-22 and 2026-12-23, the trim bench (benches/trim.py) on the whole circuit with the core
+extracted, the other blocks schematics, outside CI but for one run. The search runs at 27 C
+with the cell at 1.5964 V (1.600 V less half a nominal step); the falling trip at the code found
+is measured in the trip bench's hold-mode window (0.5 mV a decision near the trip) at the
+corner's own temperature.
 
-## make trim-check: the rows at their corners and seeds
+## The rows in CI's run of 702b9b0
+
+For one run, CI's configuration held the trim bench and its rows (doc/notes/ci-cost.md). Both
+rows were met at the three corners with three seeds, 1.59659 to 1.60232 V, and no run was
+rerun. Seed 1 at tt and at fast_hot needed a second try from cold.
+
+| corner | seed | s found | s predicted | falling trip (V) | error (mV) |
+|---|---|---|---|---|---|
+| tt | 1 | +1 | 0 | 1.60025 | +0.25 |
+| tt | 2 | -1 | -1 | 1.60025 | +0.25 |
+| tt | 3 | +4 | +4 | 1.60075 | +0.75 |
+| slow_cold | 1 | 0 | 0 | 1.59725 | -2.75 |
+| slow_cold | 2 | -2 | -2 | 1.59659 | -3.41 |
+| slow_cold | 3 | +3 | +4 | 1.59762 | -2.38 |
+| fast_hot | 1 | +1 | 0 | 1.60169 | +1.69 |
+| fast_hot | 2 | -1 | -1 | 1.60232 | +2.32 |
+| fast_hot | 3 | +4 | +4 | 1.60124 | +1.24 |
+
+## make trim-seeds at e886dad: 30 seeds at tt
+
+`make trim-seeds` at commit e886dad, whose configuration then held the bench (`signoff sim
+signoff/kosdip.toml trim --corner tt --samples 30`), with ls_up's hold-down on out_h (ls-up-latch-wake.md). That device adds mismatch draws
+ahead of most of the circuit, so each seed is a different die from the records below. Every seed
+gave a figure, and none was rerun after a stop.
+
+- Falling trip 1.59625 to 1.60375 V, error -3.75 to +3.75 mV, mean -0.57 mV, sigma 2.34 mV.
+  trim_trip and trim_trip_half met on all 30.
+- Codes found from s = -5 to +5.
+- The code predicted from vref and tap A at s = -16 was the code found in 12 seeds and one step
+  off in 18.
+- Seed 1 needed a second try from cold: its first set in hold mode was not confirmed, and the
+  next step up was.
+- Runs took 165 to 276 s each, two at a time beside up to six other runs on the 8 cores.
+
+| seed | s | predicted | trip (V) | error (mV) | seed | s | predicted | trip (V) | error (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | +1 | 0 | 1.60025 | +0.25 | 16 | +1 | +2 | 1.59825 | -1.75 |
+| 2 | -1 | -1 | 1.60025 | +0.25 | 17 | +2 | +2 | 1.60125 | +1.25 |
+| 3 | +4 | +4 | 1.60075 | +0.75 | 18 | 0 | +0 | 1.59925 | -0.75 |
+| 4 | -2 | -2 | 1.60275 | +2.75 | 19 | +3 | +2 | 1.59825 | -1.75 |
+| 5 | -1 | -2 | 1.60125 | +1.25 | 20 | -2 | -3 | 1.60225 | +2.25 |
+| 6 | 0 | +0 | 1.59625 | -3.75 | 21 | +3 | +2 | 1.60225 | +2.25 |
+| 7 | +4 | +4 | 1.59675 | -3.25 | 22 | -2 | -1 | 1.59625 | -3.75 |
+| 8 | -1 | 0 | 1.59825 | -1.75 | 23 | 0 | +0 | 1.59775 | -2.25 |
+| 9 | -3 | -4 | 1.60175 | +1.75 | 24 | +2 | +1 | 1.60375 | +3.75 |
+| 10 | 0 | +1 | 1.59625 | -3.75 | 25 | +4 | +3 | 1.60275 | +2.75 |
+| 11 | +5 | +4 | 1.60275 | +2.75 | 26 | +1 | +2 | 1.59925 | -0.75 |
+| 12 | -2 | -1 | 1.59625 | -3.75 | 27 | +1 | 0 | 1.59775 | -2.25 |
+| 13 | +4 | +4 | 1.59725 | -2.75 | 28 | +5 | +4 | 1.60075 | +0.75 |
+| 14 | -5 | -5 | 1.59725 | -2.75 | 29 | -1 | 0 | 1.59675 | -3.25 |
+| 15 | -1 | -1 | 1.59975 | -0.25 | 30 | 0 | +0 | 1.59875 | -1.25 |
+
+## make trim-check at 643a509: the rows at their corners and seeds
 
 `make trim-check` at commit 643a509 (`signoff sim sweeps/trim.toml trim --corner
 tt,slow_cold,fast_hot --samples 3`). Both rows met: trim_trip (1.584 to 1.616 V) and the stretch
@@ -32,7 +85,7 @@ b60a47f without it (with other runs beside it), so with the bench it would pass 
 Each seed found the same code at the three corners; the search runs at 27 C in each, and
 the trip at 0 and 70 C then moves from its value at 27 C with vref and the ratio.
 
-## make trim-seeds: 30 seeds at tt
+## make trim-seeds at 643a509: 30 seeds at tt
 
 Second attempt, with the check from cold: `signoff sim sweeps/trim.toml trim --corner tt
 --samples 30`, the command of `make trim-seeds`, at commit 643a509. Every seed gave a figure.

@@ -1,11 +1,39 @@
 # Trip records: the untrimmed falling trip over 30 seeds at tt
 
-2026-12-22, the trip bench (hold-mode windows, 0.5 mV a decision near each trip) on the whole
-circuit with the core extracted, the trim pins low (the untrimmed code), outside CI. Command:
-`signoff sim signoff/kosdip.toml trip --corner tt --samples 30`, the recipe of `make
-trip-seeds`.
+The trip bench (hold-mode windows, 0.5 mV a decision near each trip) on the whole circuit with
+the core extracted, the trim pins low (the untrimmed code), outside CI. Command: `signoff sim
+signoff/kosdip.toml trip --corner tt --samples 30`, the recipe of `make trip-seeds`.
 
-## Runs
+## Run at e886dad
+
+The bench is a command by now (benches/hold.py), which reruns a stopped run from t = 0 at reltol
+5e-5 (doc/notes/sim-npn-rerun.md), and ls_up has its hold-down on out_h, whose device adds
+mismatch draws ahead of most of the circuit, so each seed is a different die from the records
+below. Every seed gave a figure at reltol 1e-4 on Sparse, and none was rerun.
+
+- Falling trip 1.56483 to 1.63229 V, mean 1.5950 V, sigma 17.7 mV. Every seed lies inside
+  trip_fall (1.5 to 1.7 V) and the stretch of +-50 mV.
+- Hysteresis 76.5 to 80.3 mV.
+- ngspice's own count for each run: 33,708 to 35,264 accepted time points, 11,018 to 11,796
+  rejected, 167 to 242 s of device loading within 205 to 302 s of transient analysis, two runs
+  at a time beside up to six others on the 8 cores.
+
+| seed | fall (V) | seed | fall (V) | seed | fall (V) |
+|---|---|---|---|---|---|
+| 1 | 1.59322 | 11 | 1.56662 | 21 | 1.58122 |
+| 2 | 1.60831 | 12 | 1.60976 | 22 | 1.61122 |
+| 3 | 1.57227 | 13 | 1.56879 | 23 | 1.59800 |
+| 4 | 1.61737 | 14 | 1.63229 | 24 | 1.58936 |
+| 5 | 1.60798 | 15 | 1.60665 | 25 | 1.57431 |
+| 6 | 1.59638 | 16 | 1.59150 | 26 | 1.59217 |
+| 7 | 1.56807 | 17 | 1.58714 | 27 | 1.59045 |
+| 8 | 1.60516 | 18 | 1.59958 | 28 | 1.56483 |
+| 9 | 1.62338 | 19 | 1.57747 | 29 | 1.60406 |
+| 10 | 1.59632 | 20 | 1.61729 | 30 | 1.59882 |
+
+## Earlier runs, before the hold-down and the rerun
+
+2026-12-22.
 
 | run | solver | seeds with a figure | stopped |
 |---|---|---|---|
@@ -16,7 +44,7 @@ Both stops come 7 ns after a latch edge (design review DR-22, doc/notes/sim-npn-
 both runs gave a figure, the figures are equal to every printed digit, so the two runs together
 give every seed a falling trip: seed 1 1.58372 V (Sparse), seed 12 1.59544 V (KLU).
 
-## Spread
+### Spread
 
 Over the 30 seeds: falling trip 1.55434 to 1.65097 V, mean 1.6035 V, sigma 23.1 mV (seed 12
 from the KLU run, the others from the Sparse run). Hysteresis 76.3 to 80.7 mV. One seed in 30

@@ -1,0 +1,84 @@
+# CI's cost
+
+.ci/run prints the CPU time of every process that `make test` waited for (user and system,
+from the shell's `times`), against a budget of 180 CPU-minutes and a target of 165 measured
+alone. Each run below was a clean clone with ../shared beside it and an empty HOME, alone on
+the machine's 8 cores. The CPU-minutes of a bench are the sums, over its run folders, of the
+time from a folder's first file to its last. Each ngspice run is one thread and CI ran at
+most 8 at a time, so a folder's time is close to that run's CPU time.
+
+## The same work, read slower
+
+The trip run at tt without mismatch did the same work in CI's run of 702b9b0 as the record
+taken at 5601d0d, and took 28% longer.
+
+| trip run at tt, no mismatch | 5601d0d (architecture, stage 5) | 702b9b0 |
+|---|---|---|
+| time points, accepted and rejected | 45,632 | 45,271 (34,217 and 11,054) |
+| iterations | about 3.2 a point | 144,993 (3.2 a point) |
+| device loading | 140 s | 183 s |
+| transient analysis | 176 s | 226 s |
+
+Every run read about as much slower, so the whole of CI is compared below bench by bench and
+not only in total. The machine's speed is not under the project's control. The budget has to
+hold on a slow day, so the cuts below are judged by what CI printed here.
+
+## CI's run of 702b9b0, with the trim bench
+
+35 min 39 s and 227.5 CPU-minutes, over the budget. The kosdip configuration failed on one
+item, startup_vref_still, where signoff took a drift of 0.01 uV (with xtrtol) for a figure
+without its unit's prefix; the bench now lists it as printed. kosdip_core passed.
+
+| bench | runs | CPU-minutes | at 5601d0d |
+|---|---|---|---|
+| trip | 18 | 69.9 | 55.8 |
+| decide | 9 | 41.9 | 35.7 |
+| trim | 9 | 34.7 | not in CI |
+| model (xtrtol) | 10 | 13.4 | 18.4 |
+| startup (xtrtol) | 12 | 10.0 | 8.6 |
+| ramp (xtrtol) | 3 | 5.9 | 6.0 |
+| sleep, vbat_first, charge (xtrtol but vbat_first), stab | 12 | 10.0 | 8.7 |
+| flow, logic, reset | 6 | 5.2 | 1.3 |
+| kosdip's faults (model, startup, logic) | 3 | under 1 | |
+| kosdip_core: core, trim_dc | 24 | 23.2 | about 25 with the faults, builds and tests |
+| kosdip_core's fault trim_gates_swapped (every trim_step run again) | 9 | 13.5 | |
+
+The folders add up to 228 minutes, a little above the printed total, because a folder's time
+also holds the run's waits for the machine. Builds, extraction, DRC, LVS and the tests are not
+in the table.
+
+xtrtol took the model bench's runs down by a third, but the machine's pace put the ramp and
+startup benches back where they were, and the trip and decide benches, which do not take the
+option (doc/notes/sim-xtrtol.md), read 25% and 17% more. Without the trim bench the run would
+still have come to about 193 CPU-minutes.
+
+## CI's run of 7491e23, without the trim bench
+
+25 min 33 s and 169.5 CPU-minutes, both configurations SIGNOFF PASS. The trim bench and its rows
+were back in sweeps/trim.toml. dr2_first_hold_decision now runs on the trip rows' five seeds a
+corner, so the trip bench has no nominal runs, and the fault trim_gates_swapped aims at the
+one-run row trim_step_tt instead of trim_step's nine runs.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| trip | 15 | 62.9 |
+| decide | 9 | 46.3 |
+| model (xtrtol) | 10 | 12.0 |
+| startup (xtrtol) | 12 | 8.8 |
+| ramp (xtrtol) | 3 | 5.3 |
+| sleep, vbat_first, charge, stab | 12 | 9.6 |
+| flow, logic, reset | 6 | 5.1 |
+| kosdip's faults (model, startup, logic) | 3 | 2.0 |
+| kosdip_core: core, trim_dc | 25 | 18.8 |
+| kosdip_core's fault trim_gates_swapped | 1 | 1.3 |
+
+A trip run took 4.2 minutes against 3.9 in the run before and 3.1 at 5601d0d, for the same
+points (tt seed 1: 34,225 accepted and 11,117 rejected, 212 s of loading in 263 s). The hold-mode
+benches took two thirds of the total.
+
+## Reruns
+
+No run of either CI stopped, so no rerun was paid. Outside CI, over the 108 hold-mode runs of
+e886dad (`make crossings`, `make trip-seeds` and `make trim-seeds`), one stopped: the model
+bench at sf_hot_low, at 87.031 us. Its rerun from t = 0 at reltol 5e-5 without xtrtol made that
+run 169.9 s long, against 64 to 76 s for the other eleven model runs of the sweep (doc/notes/sim-npn-rerun.md).
