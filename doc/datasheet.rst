@@ -618,7 +618,7 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
      - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
      - extracted core
    * - ``make lag``
-     - the trip bench's ramp lag, 1.4 mV falling and 1.1 mV rising at tt
+     - the trip bench's ramp lag, 1.2 mV falling and 1.1 mV rising at tt (f633609)
      - extracted core
    * - ``make model-records``
      - a year of hourly samples at each corner, and the wrong-decision curve
@@ -652,7 +652,9 @@ bits 1 and 2 swapped (trim_step_tt, a step of -1.56%).
 
 CI's run above took 25 min 33 s and 169.5 CPU-minutes of its 180, alone on the 8 cores. The
 machine read the same work about 30% slower than at 5601d0d, and with the trim bench inside it
-the run of 702b9b0 took 227.5 (doc/notes/ci-cost.md). No run of CI stopped at the npn13G2
+the run of 702b9b0 took 227.5 (doc/notes/ci-cost.md). CI's run of e9483e4, whose hold-mode
+decks run their settle and the decide bench's cold samples at xtrtol 7, took 22 min 58 s and
+149.0 CPU-minutes, SIGNOFF PASS on both. No run of CI stopped at the npn13G2
 units; a hold-mode run that stops is run again from t = 0 at reltol 5e-5 and says so (DR-22,
 doc/notes/sim-npn-rerun.md).
 

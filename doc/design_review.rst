@@ -171,13 +171,15 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - The trim bench's runs did not fit CI's 180 CPU-minutes.
      - Medium
      - xtrtol 7 was compared again bench by bench and taken by the ramp, startup, charge, sleep
-       and model benches, whose figures held; the trip, decide and trim runs at tt stopped with
-       it, so they stay without it (doc/notes/sim-xtrtol.md). The trip bench no longer needs
-       nominal runs, and a planted trim fault aims at a one-run row. On this machine CI read 28%
-       slower than at 5601d0d for the same work, and with the trim bench it took 227.5
+       and model benches, whose figures held. The trip, decide and trim runs at tt stopped with
+       it, so the trim bench does not take it and the trip and decide decks take it only in
+       their settle and cold samples (doc/notes/sim-xtrtol.md). The trip bench no longer needs
+       nominal runs, and a planted trim fault aims at a one-run row. On this machine CI read
+       about 30% slower than at 5601d0d for the same work, and with the trim bench it took 227.5
        CPU-minutes, so the bench and its rows stay outside CI (doc/notes/ci-cost.md).
      - Open: ``make trim-check`` and ``make trim-seeds`` outside CI; .ci/run's printed CPU time,
-       169.5 CPU-minutes at 7491e23 without the trim bench and 227.5 at 702b9b0 with it.
+       149.0 CPU-minutes at e9483e4 without the trim bench (about 184 with its 34.7) and 227.5 at
+       702b9b0 with it.
    * - DR-21
      - At crossings of the specification's ranges the trip bench stopped before its first
        decision: latch_h is lifted to 0.19 to 0.35 V for a few nanoseconds as vbat_sw rises,
@@ -218,9 +220,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Every saving and cost is measured: xtrtol was compared again bench by bench and taken
        where the figures held (doc/notes/sim-xtrtol.md), and CI's cost is recorded bench by
        bench (doc/notes/ci-cost.md).
-     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0 and 7491e23, and the total
-       that .ci/run prints (169.5 CPU-minutes at 7491e23, above the 165 target, on a machine
-       that read the same work about 30% slower than at 5601d0d).
+     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0, 7491e23 and e9483e4, and
+       the total that .ci/run prints (149.0 CPU-minutes at e9483e4, on a machine that read the
+       same work about 30% slower than at 5601d0d).
    * - DR-25
      - A schematic fault stops reaching the simulation once its block is drawn.
      - High

@@ -93,7 +93,9 @@ inputs measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V
 (ss, 0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
 passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and
 model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
-figures with their plots.
+figures with their plots. CI's run of e9483e4, whose hold-mode decks run their settle and the
+decide bench's cold samples at xtrtol 7 (every trip and decide figure unchanged on the seeds
+compared), took 22 min 58 s and 149.0 CPU-minutes with SIGNOFF PASS on both.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -145,7 +147,7 @@ trip-seeds`; doc/notes/trim-seeds.md, doc/notes/trip-seeds.md).
 Records outside CI, each in a note in `doc/notes/`: vref over 30 seeds at tt (`make
 vref-seeds`, sigma 1.71% on the schematic), the crossings of the specification's ranges (`make
 crossings`), the sleep current over temperature and the cell's range (`make sleep-sweep`), the
-trip bench's ramp lag (`make lag`, 1.4 mV falling and 1.1 mV rising at tt), a year of hourly
+trip bench's ramp lag (`make lag`, 1.2 mV falling and 1.1 mV rising at tt), a year of hourly
 samples and the wrong-decision curve (`make model-records`), the model bench's mismatch draws
 beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
 trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`). `make crossings` also

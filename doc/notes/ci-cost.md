@@ -76,9 +76,38 @@ A trip run took 4.2 minutes against 3.9 in the run before and 3.1 at 5601d0d, fo
 points (tt seed 1: 34,225 accepted and 11,117 rejected, 212 s of loading in 263 s). The hold-mode
 benches took two thirds of the total.
 
+## CI's run of e9483e4
+
+22 min 58 s and 149.0 CPU-minutes, both configurations SIGNOFF PASS, with the hold-mode decks'
+settle and decide's cold samples at xtrtol 7 (doc/notes/sim-xtrtol.md).
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| trip | 15 | 57.4 |
+| decide | 9 | 33.7 |
+| model (xtrtol) | 10 | 11.2 |
+| startup (xtrtol) | 12 | 8.7 |
+| ramp (xtrtol) | 3 | 5.2 |
+| sleep, vbat_first, charge, stab | 12 | 8.4 |
+| flow, logic, reset | 6 | 4.8 |
+| kosdip's faults (model, startup, logic) | 3 | 1.9 |
+| kosdip_core: core, trim_dc | 25 | 18.5 |
+| kosdip_core's fault trim_gates_swapped | 1 | 1.2 |
+
+A decide run took 3.7 minutes against 5.1 in the run before, and a trip run 3.8 against 4.2,
+of which the machine's pace takes some share: tt seed 1 counted 33,328 accepted and 10,949
+rejected time points (34,225 and 11,117 before), with 186 s of loading in 230 s.
+
+## The trim bench against the budget
+
+The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 149.0 of
+e9483e4 they would come to about 184, over the 180 budget and well over the 165 target. The
+bench and its rows therefore stay outside CI, as make targets (`make trim-check`, `make
+trim-seeds`), and the rows stand in signoff/pending with this reason.
+
 ## Reruns
 
-No run of either CI stopped, so no rerun was paid. Outside CI, over the 108 hold-mode runs of
+No run of the three CI runs stopped, so no rerun was paid. Outside CI, over the 108 hold-mode runs of
 e886dad (`make crossings`, `make trip-seeds` and `make trim-seeds`), one stopped: the model
 bench at sf_hot_low, at 87.031 us. Its rerun from t = 0 at reltol 5e-5 without xtrtol made that
 run 169.9 s long, against 64 to 76 s for the other eleven model runs of the sweep (doc/notes/sim-npn-rerun.md).

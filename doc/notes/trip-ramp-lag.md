@@ -44,3 +44,8 @@ schematic rows came from an earlier window design with a 0.5 us jump to each win
 step and solver checks from copies of the trip deck with a 20 ns ceiling or with Sparse, made
 before the slow parts were widened to the boundaries above (the trips lay inside both); neither
 deck was kept.
+
+`make lag` again at commit f633609, with the trip bench as a command (benches/hold.py, which
+passes the ramp scale to its deck) and ls_up's hold-down: falling trip 1.59891 V on the normal
+ramp and 1.59983 V on the slow one, rising trip 1.67692 and 1.67607 V, so the normal ramp lags
+by 1.23 mV falling and 1.13 mV rising.
