@@ -203,7 +203,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        (trip and decide as commands now, model, trim) reruns a stopped run from t = 0 with
        reltol 5e-5 and without xtrtol, and prints that it did (doc/notes/sim-npn-rerun.md).
      - tests/test_recover.py; ``make trip-seeds`` and ``make trim-seeds`` at e886dad, 30 of 30
-       seeds each; the model run at sf_hot_low in ``make crossings``, rerun after a stop.
+       seeds each; the model run at sf_hot_low in ``make crossings`` and the decide run at
+       fs_hot_low at bf75d81, each rerun after a stop, the latter with the figures of the run
+       that did not stop.
    * - DR-23
      - ``let fell = v(flag)[n] > 0.6`` in the hold-window deck redirected output to a file
        named 0.6, so a falling window that ended without a toggle still ran the rising window,

@@ -107,7 +107,10 @@ trim-seeds`), and the rows stand in signoff/pending with this reason.
 
 ## Reruns
 
-No run of the three CI runs stopped, so no rerun was paid. Outside CI, over the 108 hold-mode runs of
-e886dad (`make crossings`, `make trip-seeds` and `make trim-seeds`), one stopped: the model
-bench at sf_hot_low, at 87.031 us. Its rerun from t = 0 at reltol 5e-5 without xtrtol made that
-run 169.9 s long, against 64 to 76 s for the other eleven model runs of the sweep (doc/notes/sim-npn-rerun.md).
+No run of the three CI runs stopped, so no rerun was paid. Outside CI, over the 108 hold-mode
+runs of e886dad (`make crossings`, `make trip-seeds` and `make trim-seeds`), one stopped: the
+model bench at sf_hot_low, at 87.031 us. Its rerun from t = 0 at reltol 5e-5 without xtrtol made
+that run 169.9 s long, against 64 to 76 s for the other eleven model runs of the sweep
+(doc/notes/sim-npn-rerun.md). At e9483e4 the decide run at fs_hot_low stopped at 79.031 us; with
+seven other runs beside it, the stopped part took 6 minutes and the rerun did not end within
+the bench's 12, which are now 30 (doc/notes/crossings.md).

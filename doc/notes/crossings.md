@@ -87,6 +87,18 @@ trip lies within 0.5 mV of 1.600 V at 0 C and 3.4 to 3.7 mV above it at 70 C, be
 runs at 27 C and the predicted trip (vref over tap A's ratio) rises by 3.9 to 4.2 mV from 27 C
 to 70 C at these crossings (found_pred_v against window_pred_v in the trim runs).
 
+The trip and decide benches ran again at commit e9483e4, whose hold-mode decks run their
+settle and the decide bench's cold samples at xtrtol 7 (`signoff sim sweeps/crossings.toml trip
+decide --corner` with the twelve crossings `--samples 0 -j 4`, beside `make trip-seeds`). All
+twelve trip runs and eleven decide runs gave the figures of the table above to the printed digit
+(hysteresis within 0.3 uV at sf_cold_high and fs_cold_high). The decide run at fs_hot_low
+stopped at 79.031 us at the Q2 unit x264, in the approach to the falling window, and its rerun
+was cut off by the bench's 12-minute limit with seven other runs on the machine. The trip,
+decide and trim benches may now take 30 minutes (bf75d81), and `signoff sim sweeps/crossings.toml
+decide --corner fs_hot_low --samples 0`, run at that commit beside CI, stopped at the same
+instant, was rerun (reruns = 1) and gave 0 wrong flags, 67.9841 us and hold trips of 1.60198
+and 1.68355 V, the figures of e886dad, in 14 minutes (6 to the stop, 8 for the rerun).
+
 The target exited with status 1, because at the same commit the stab bench at ss_bcs found the
 bandgap's off state as its operating point (stab-extracted-operating-point.md). With the
 shifters' states among its nodesets (commit 702b9b0) `signoff sim sweeps/crossings.toml stab

@@ -80,3 +80,11 @@ a stand-in for ngspice that stops every deck without the rerun's options.
   ngspice directly, gave every figure of that CI run to the printed digit (fall 1.59322 V, rise
   1.67109 V, hysteresis 77.863 mV, first decision 67.4868 us), with 41,978 accepted time points
   against 34,225, 23% more.
+- At e9483e4, where the hold-mode decks run their settle at xtrtol 7, the decide run at
+  fs_hot_low stopped at 79.031 us, where e886dad had run it through. The stopped part and the
+  rerun together took longer than the bench's 12 minutes with eight runs on the machine, so the
+  trip, decide and trim benches may now take 30 (bf75d81), twice a run and more.
+  At bf75d81 the same run stopped at the same instant, was rerun, and gave the figures of the
+  run of e886dad that did not stop: 0 wrong flags, 67.9841 us from strobe to flag, hold trips
+  1.60198 and 1.68355 V (`signoff sim sweeps/crossings.toml decide --corner fs_hot_low
+  --samples 0`, 14 minutes beside CI's run).

@@ -346,3 +346,8 @@ run of 7491e23 on the same four seeds. A trip run counted 33,225 to 33,828 accep
 against 34,225 at tt seed 1 before, 2 to 3% fewer, since the windows hold most of them. A cold
 sample of the decide bench counted 3,400 to 3,418 against 4,709 to 4,818 in the twelve runs of
 `make crossings` at e886dad, about 28% fewer.
+
+At the twelve hold-mode crossings the trip and decide figures at e9483e4 again equalled those of
+e886dad, but the decide run at fs_hot_low stopped at 79.031 us, 10 us into the windows, where it
+had run through before, and was rerun (doc/notes/crossings.md). The settle's state moves the
+windows' numerical path, so it can move a stop onto a run; the rerun covers it.

@@ -31,6 +31,12 @@ below. Every seed gave a figure at reltol 1e-4 on Sparse, and none was rerun.
 | 9 | 1.62338 | 19 | 1.57747 | 29 | 1.60406 |
 | 10 | 1.59632 | 20 | 1.61729 | 30 | 1.59882 |
 
+## Run at e9483e4
+
+The same command at commit e9483e4, whose hold-mode decks run their settle at xtrtol 7, four
+at a time: every seed gave a figure without a rerun, and every falling trip, rising trip,
+hysteresis and first decision equals the run of e886dad above to the printed digit.
+
 ## Earlier runs, before the hold-down and the rerun
 
 2026-12-22.
