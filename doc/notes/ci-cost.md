@@ -98,6 +98,14 @@ A decide run took 3.7 minutes against 5.1 in the run before, and a trip run 3.8 
 of which the machine's pace takes some share: tt seed 1 counted 33,328 accepted and 10,949
 rejected time points (34,225 and 11,117 before), with 186 s of loading in 230 s.
 
+## CI's run of bf75d81, not alone
+
+bf75d81 differs from e9483e4 only in the trip, decide and trim benches' time-outs. Its CI run had
+one decide run of `make crossings` beside it for its first 14 minutes, and printed 30 min 11 s
+and 187.9 CPU-minutes, over the budget, with both configurations SIGNOFF PASS. That run does not
+measure the budget, since the extra run slowed every other; a run of the final commit alone is
+still owed.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 149.0 of
