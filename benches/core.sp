@@ -14,6 +14,9 @@ Ipb pbias 0 200n
 Xdiode pbias pbias vbat vbat sg13_hv_pmos w=4u l=8u
 Xbg vbat 0 on_h on_hb pbias vref ng ng bandgap
 Xdiv vbat 0 on_hb sel_h sel_hb t4 0 0 0 0 vtap tap_a tap_b divider
+* KLU factors the extracted core's 7,000 coupling capacitors in a tenth of Sparse's time: half
+* the run at the same figures to ten digits (slow_cold seed 2; doc/notes/sim-klu-core.md)
+.options klu
 .control
 save v(vbat) v(vref) v(tap_a) v(tap_b)
 * a 250 ns largest step gives the figures of a 50 ns one to ten digits, in half the time

@@ -131,25 +131,14 @@ def decisions(tab, latch, cap, flag, cell, high_latch, high_logic):
     return out
 
 
-def hold_windows(decs, fall_start, rise_start, jump):
-    """Split the decisions of a trip run into its parts: the first decision, the falling
-    window's approach and the window itself (from the first decision at or below fall_start),
-    then the rising window's approach (from the first rise of more than jump between two
-    decisions) and that window (from the first decision at or above rise_start). The flag must
-    stay 0 on the way to the falling window and 1 on the way to the rising one."""
-    if len(decs) < 2:
-        raise MeasureError(f"only {len(decs)} decisions")
-    first, rest = decs[0], decs[1:]
-    i = next((k for k, d in enumerate(rest) if d[1] <= fall_start), None)
-    if i is None:
-        raise MeasureError(f"the cell never came down to the falling window's start {fall_start:.4f} V")
-    j = next((k for k in range(i + 1, len(rest)) if rest[k][1] > rest[k - 1][1] + jump), len(rest))
-    r = next((k for k in range(j, len(rest)) if rest[k][1] >= rise_start), len(rest))
-    parts = [first], rest[:i], rest[i:j], rest[j:r], rest[r:]
-    for approach, flag, kind in ((parts[1], 0, "falling"), (parts[3], 1, "rising")):
-        if any(d[2] != flag for d in approach):
-            raise MeasureError(f"the flag moved on the way to the {kind} window")
-    return parts
+def hold_periods(decs, t_second):
+    """Split the decisions of a trip run at the second hold period's rise (t_second): the first
+    period holds the falling window, the second the rising one. Each needs a decision."""
+    first = [d for d in decs if d[0] < t_second]
+    second = [d for d in decs if d[0] >= t_second]
+    if not first or not second:
+        raise MeasureError(f"{len(first)} decisions in the first hold period and {len(second)} in the second")
+    return first, second
 
 
 def window_trip(run, kind, lo, hi, lead):
@@ -157,11 +146,11 @@ def window_trip(run, kind, lo, hi, lead):
     toggles and the toggling one.
 
     kind 'fall': the cell falls and the flag goes 0 to 1; 'rise': it rises and the flag goes 1
-    to 0. The run starts at the window's start, just after the cell's jump to it. The window
-    fails if the flag toggles within the first lead decisions (the preamplifier and the bandgap
-    still remember the jump), if it never toggles, if
-    the cell did not move the window's way between the two decisions, or if either lies
-    outside lo to hi. Returns (trip, step, decisions ahead of the toggle)."""
+    to 0. The run starts at the window's start. The window fails if the flag toggles within its
+    first lead decisions (the trip may lie beyond the start, the ramp's lag is not yet built up,
+    or the preamplifier and the bandgap still remember a jump to the start), if it never
+    toggles, if the cell did not move the window's way between the two decisions, or if either
+    lies outside lo to hi. Returns (trip, step, decisions ahead of the toggle)."""
     before = {"fall": 0, "rise": 1}.get(kind)
     if before is None:
         raise MeasureError(f"kind must be fall or rise, not {kind}")
@@ -174,7 +163,7 @@ def window_trip(run, kind, lo, hi, lead):
     if i is None:
         raise MeasureError(f"no toggle in the {kind_word} window ({run[0][1]:.4f} to {run[-1][1]:.4f} V)")
     if i < lead:
-        raise MeasureError(f"the {kind_word} window toggled at its decision {i + 1}, within {lead} of the jump")
+        raise MeasureError(f"the {kind_word} window toggled at its decision {i + 1}, within {lead} of its start")
     v0, v1 = run[i - 1][1], run[i][1]
     if not (v1 < v0 if kind == "fall" else v1 > v0):
         raise MeasureError(f"the {kind_word} window toggled where the cell did not move its way ({v1:.4f} V)")

@@ -58,48 +58,57 @@ def ramp(d):
 
 HOLD_COLUMNS = ["v(vdd)", "v(cell)", "v(vbat)", "v(flag)", "v(cap)", "v(hold)", "v(xafe.latch_h)",
                 "v(xafe.vbat_sw)", "v(xafe.vref)", "v(xafe.tap_a)", "v(xafe.tap_b)"]
-FALL_WINDOW = (-0.015, 0.015)     # about the predicted trips, as benches/include/hold_windows.spice
+# about the predicted trips, as benches/include/hold_windows.spice
+FALL_WINDOW = (-0.015, 0.010)
 RISE_WINDOW = (-0.020, 0.015)
-HOLD_START_V = 1.80
-JUMP_V = 0.005
-LEAD = 8
+FALL_START = (0.005, 0.014)       # the falling window's start, about its prediction
+RISE_START = (-0.005, 0.0005)      # the rising window's, about the prediction moved by the falling trip's offset
+LEAD = 3
 
 
 def hold_trips(d, name="hold.dat"):
-    """Trips from the hold-mode windows. The predictions come from vref and the two tap ratios
-    read 0.6 us before the first latch edge, with the cell at 1.80 V and the flag at 0. Each
-    window starts where the cell reaches its start about the prediction, and its toggle must
-    lie inside it."""
+    """Trips from the hold-mode windows, one in each of two hold periods. Each prediction comes
+    from vref and a tap ratio read 0.6 us before its period's first latch edge: the falling
+    one from tap A with the flag at 0, the rising one from tap B with the flag at 1. Each window
+    starts where the deck took the cell during the settle count (the rising one from the falling
+    trip's distance from its prediction), and its toggle must lie inside it, past its first
+    LEAD decisions."""
     tab = _tab(d, name, HOLD_COLUMNS)
     t, vdd = tab["time"], _vdd(tab)
     vsw = max(tab["v(xafe.vbat_sw)"])
     decs = m.decisions(tab, "v(xafe.latch_h)", "v(cap)", "v(flag)", "v(cell)", vsw, vdd)
     hold_rise = m.crossings(t, tab["v(hold)"], 0.5 * vdd, "rise")
-    if not hold_rise or not decs:
-        raise m.MeasureError("no hold rise or no decision")
-    t_read = decs[0][0] - 0.6e-6
-    vref, vbat = (m.value_at(t, tab[k], t_read) for k in ("v(xafe.vref)", "v(vbat)"))
-    ratio_a, ratio_b = (m.value_at(t, tab[k], t_read) / vbat for k in ("v(xafe.tap_a)", "v(xafe.tap_b)"))
-    if not (0.3 < vref < 0.7 and 0 < ratio_b < ratio_a < 1):
-        raise m.MeasureError(f"vref {vref:.4f} V and tap ratios {ratio_a:.4f}, {ratio_b:.4f} predict no trip")
-    pred_fall, pred_rise = vref / ratio_a, vref / ratio_b
-    first = decs[0]
-    if abs(first[1] - HOLD_START_V) > 0.005 or first[2] != 0:
-        raise m.MeasureError(f"the first decision saw {first[1]:.4f} V and flag {first[2]}, not 1.80 V and 0")
+    if len(hold_rise) != 2:
+        raise m.MeasureError(f"{len(hold_rise)} hold periods, not two")
+    one, two = m.hold_periods(decs, hold_rise[1])
+
+    def read(dec, tap):
+        t_read = dec[0] - 0.6e-6
+        vref, vbat = (m.value_at(t, tab[k], t_read) for k in ("v(xafe.vref)", "v(vbat)"))
+        ratio = m.value_at(t, tab[tap], t_read) / vbat
+        if not (0.3 < vref < 0.7 and 0 < ratio < 1):
+            raise m.MeasureError(f"vref {vref:.4f} V and tap ratio {ratio:.4f} predict no trip")
+        return vref / ratio
+
+    pred_fall, pred_rise = read(one[0], "v(xafe.tap_a)"), read(two[0], "v(xafe.tap_b)")
+    if not pred_fall < pred_rise:
+        raise m.MeasureError(f"the rising prediction {pred_rise:.4f} V is not above the falling {pred_fall:.4f} V")
     tol = 0.0005
-    _, _, fall_run, _, rise_run = m.hold_windows(decs, pred_fall + FALL_WINDOW[1] + tol,
-                                                 pred_rise + RISE_WINDOW[0] - tol, JUMP_V)
-    windows = (("fall", fall_run, pred_fall, FALL_WINDOW), ("rise", rise_run, pred_rise, RISE_WINDOW))
-    found = {}
-    for kind, run, pred, (lo, hi) in windows:
-        start = hi if kind == "fall" else lo
-        if not run or abs(run[0][1] - (pred + start)) > 0.002:
-            got = f"{run[0][1]:.4f} V" if run else "nowhere"
-            raise m.MeasureError(f"the {kind} window starts {got}, not at {pred + start:.4f} V from the predicted trip")
-        found[kind] = m.window_trip(run, kind, pred + lo - tol, pred + hi + tol, LEAD)
+    first = one[0]
+    if not (pred_fall + FALL_START[0] - tol <= first[1] <= pred_fall + FALL_START[1] + tol) or first[2] != 0:
+        raise m.MeasureError(f"the first decision saw {first[1]:.4f} V and flag {first[2]}, not 5 to 14 mV"
+                             f" above the predicted trip {pred_fall:.4f} V and 0")
+    fall, fall_step, _ = m.window_trip(one, "fall", pred_fall + FALL_WINDOW[0] - tol,
+                                       pred_fall + FALL_WINDOW[1] + tol, LEAD)
+    expected = pred_rise + fall - pred_fall
+    if not expected + RISE_START[0] - 2 * tol <= two[0][1] <= expected + RISE_START[1] + 2 * tol:
+        raise m.MeasureError(f"the rising window starts at {two[0][1]:.4f} V, not 0 to 5 mV below"
+                             f" {expected:.4f} V")
+    rise, rise_step, _ = m.window_trip(two, "rise", pred_rise + RISE_WINDOW[0] - tol,
+                                       pred_rise + RISE_WINDOW[1] + tol, LEAD)
     return {
-        "fall": found["fall"][0], "rise": found["rise"][0], "pred_fall": pred_fall, "pred_rise": pred_rise,
-        "first": first[0] - hold_rise[0], "step": max(found["fall"][1], found["rise"][1]),
+        "fall": fall, "rise": rise, "pred_fall": pred_fall, "pred_rise": pred_rise,
+        "first": first[0] - hold_rise[0], "step": max(fall_step, rise_step),
     }
 
 

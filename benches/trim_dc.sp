@@ -32,6 +32,10 @@ Rt2 t2_s t2 2k
 Rt3 t3_s t3 2k
 Rt4 t4_s t4 2k
 
+* KLU factors the extracted core's 7,000 coupling capacitors four times faster than Sparse, which
+* spent 40 s of an 89 s run on it; the same figures to the printed digit (tt seed 1;
+* doc/notes/sim-klu-core.md)
+.options klu
 .control
 save v(vbat) v(rail) v(vref) v(tap_a) v(tap_b) v(t0) v(t1) v(t2) v(t3) v(t4) v(xdiv.tr0) v(xdiv.tr1) v(xdiv.tr2) v(xdiv.tr3) v(xdiv.tr4)
 * a 500 ns largest step gives the figures of a 250 ns one to the digits printed, in 80% of the time

@@ -83,64 +83,62 @@ def test_window_trip_refuses_no_toggle_and_a_wrong_start():
         m.window_trip([], "rise", 1.66, 1.695, 8)
 
 
-def test_hold_windows_splits_a_run():
-    approach = comparator([1.75, 1.70, 1.65], "fall", 1.0, 2e-6)
-    fall = comparator(window_cells(1.615, [-0.001] * 12), "fall", 1.6045, 8e-6)
-    rise_approach = comparator([1.63, 1.65], "rise", 2.0, 34e-6)
-    rise = comparator(window_cells(1.660, [0.001] * 10), "rise", 1.6655, 38e-6)
-    decs = [(0, 1.80, 0)] + approach + fall + rise_approach + rise
-    first, a, f, ra, r = m.hold_windows(decs, 1.6155, 1.6595, 0.005)
-    assert first == [decs[0]] and a == approach and ra == rise_approach
-    assert [d[1] for d in f] == pytest.approx(window_cells(1.615, [-0.001] * 12))
-    assert [d[1] for d in r] == pytest.approx(window_cells(1.660, [0.001] * 10))
-    # the same run read with its falling window's start 10 mV lower: the window loses 10 decisions
-    assert len(m.hold_windows(decs, 1.6055, 1.6595, 0.005)[2]) == 3
-
-
-def test_hold_windows_refuses_a_flag_that_moves_on_the_way():
-    approach = [(2e-6, 1.70, 0), (4e-6, 1.65, 1)]
-    fall = comparator(window_cells(1.615, [-0.001] * 12), "fall", 1.6045, 6e-6)
-    with pytest.raises(m.MeasureError, match="on the way to the falling"):
-        m.hold_windows([(0, 1.80, 0)] + approach + fall, 1.6155, 1.6595, 0.005)
-    decs = [(0, 1.80, 0)] + fall + [(30e-6, 1.64, 0)] + comparator([1.66, 1.661], "rise", 2.0, 32e-6)
-    with pytest.raises(m.MeasureError, match="on the way to the rising"):
-        m.hold_windows(decs, 1.6155, 1.6595, 0.005)
-    with pytest.raises(m.MeasureError, match="never came down"):
-        m.hold_windows([(0, 1.80, 0), (2e-6, 1.70, 0)], 1.6155, 1.6595, 0.005)
+def test_hold_periods_splits_a_run():
+    one = comparator(window_cells(1.609, [-0.0005] * 12), "fall", 1.6045, 69.5e-6)
+    two = comparator(window_cells(1.675, [0.0005] * 12), "rise", 1.678, 160e-6)
+    assert m.hold_periods(one + two, 95e-6) == (one, two)
+    with pytest.raises(m.MeasureError, match="0 decisions in the first hold period and 26"):
+        m.hold_periods(one + two, 60e-6)
+    with pytest.raises(m.MeasureError, match="in the second"):
+        m.hold_periods(one, 95e-6)
 
 
 # the trip bench's table
 
 T_LATCH0 = 69.5e-6
+T_HOLD0 = 2.0225e-6
 
 
 def hold_table(path, fall_trip, rise_trip, vref=0.5, ratio_a=0.5 / 1.6, ratio_b=0.5 / 1.68,
-               fall_steps=FALL_STEPS, rise_steps=RISE_STEPS):
-    """A trip run: one decision at 1.80 V, then the two windows about vref/ratio, decided by an
-    ideal comparator at each latch edge; the flag moves in the middle of cap."""
+               fall_start=0.009, rise_start=-0.002, fall_steps=None, rise_steps=None, flag0=0):
+    """A trip run as benches/include/hold_windows.spice makes it, decided by an ideal comparator
+    at each latch edge, the flag moving in the middle of cap. First hold period: the cell at 1.80
+    V, moved 50.5 to 56.5 us to fall_start above the falling prediction, then 0.5 mV a decision to
+    9 mV below it and 1 mV to 15 mV below, to the toggle and one decision more. Second: hold
+    rises 12 us after the toggle, the cell moves to rise_start about the rising prediction moved
+    by the falling trip's offset, and rises 0.5 mV a decision to 12 mV above that prediction and
+    1 mV to 15 mV above, to the toggle."""
     pred_fall, pred_rise = vref / ratio_a, vref / ratio_b
-    approach = [1.80 - (1.80 - pred_fall - 0.015) * (k + 0.5) / 5 for k in range(5)]
-    cells = [1.80] + approach + window_cells(pred_fall + 0.015, fall_steps)
-    decs = comparator(cells, "fall", fall_trip, T_LATCH0)
-    toggled = next(k for k, d in enumerate(decs) if d[2])
-    decs = decs[:toggled + 1]
-    rise = comparator(window_cells(pred_rise - 0.020, rise_steps), "rise", rise_trip, decs[-1][0] + 2e-6)
-    decs += rise[:next(k for k, d in enumerate(rise) if not d[2]) + 1]
+    start = pred_fall + fall_start
+    if fall_steps is None:
+        fall_steps = [-0.0005] * round((fall_start + 0.009) / 0.0005) + [-0.001] * 6 + [0.0] * 2
+    decs = comparator(window_cells(start, fall_steps), "fall", fall_trip, T_LATCH0)
+    decs[0] = (decs[0][0], decs[0][1], decs[0][2] or flag0)
+    toggled = next((k for k, d in enumerate(decs) if d[2]), len(decs) - 2)
+    one = decs[:toggled + 2]
+    fall = 0.5 * (one[toggled][1] + one[max(toggled - 1, 0)][1])
+    t_hold2 = one[toggled][0] + 12e-6
+    start2 = pred_rise + fall - pred_fall + rise_start
+    if rise_steps is None:
+        rise_steps = [0.0005] * round((pred_rise + 0.012 - start2) / 0.0005) + [0.001] * 3 + [0.0] * 2
+    rise = comparator(window_cells(start2, rise_steps), "rise", rise_trip, t_hold2 + 67.5e-6)
+    two = rise[:next((k for k, d in enumerate(rise) if not d[2]), len(rise) - 1) + 1]
+    decs = one + two
     t = grid(decs[-1][0] + 3e-6, 0.05e-6)
     starts = [d[0] for d in decs]
     latch = pulse(t, starts, 1.5e-6, VSW)
     cap = pulse(t, [s + 0.5e-6 for s in starts], 0.5e-6, VDD)
-    # the cell: 1.80 V, then straight between decisions, jumping in the 0.5 us before each window
-    points = [(0.0, 1.80)] + [(d[0], d[1]) for d in decs]
+    points = ([(0.0, 1.64), (44.5e-6, 1.64), (50.5e-6, start)] + [(d[0], d[1]) for d in one]
+              + [(one[toggled][0] + 4e-6, one[-1][1]), (one[toggled][0] + 8e-6, start2)]
+              + [(d[0], d[1]) for d in two])
+    points.sort()
     cell, flag, k, f = [], [], 0, 0
     for ti in t:
         while k + 1 < len(points) and points[k + 1][0] <= ti:
             k += 1
         if k + 1 < len(points):
             (ta, va), (tb, vb) = points[k], points[k + 1]
-            jump = abs(vb - va) > 0.005
-            ta = tb - 0.5e-6 if jump and ti < tb - 0.5e-6 else ta
-            v = va if ti < ta else va + (vb - va) * (ti - ta) / (tb - ta)
+            v = va + (vb - va) * (ti - ta) / (tb - ta)
         else:
             v = points[-1][1]
         cell.append(v)
@@ -148,7 +146,8 @@ def hold_table(path, fall_trip, rise_trip, vref=0.5, ratio_a=0.5 / 1.6, ratio_b=
             if d[0] + 0.75e-6 <= ti:
                 f = d[2]
         flag.append(VDD * f)
-    hold = [VDD if ti > 2.0225e-6 else 0.0 for ti in t]
+    t_low = one[toggled][0] + 0.1e-6
+    hold = [VDD if T_HOLD0 < ti < t_low or ti > t_hold2 else 0.0 for ti in t]
     write_table(path, {
         "time": t, "v(vdd)": [VDD] * len(t), "v(cell)": cell, "v(vbat)": cell, "v(flag)": flag,
         "v(cap)": cap, "v(hold)": hold, "v(xafe.latch_h)": latch, "v(xafe.vbat_sw)": [VSW] * len(t),
@@ -159,9 +158,10 @@ def hold_table(path, fall_trip, rise_trip, vref=0.5, ratio_a=0.5 / 1.6, ratio_b=
 def test_post_trip_known(tmp_path):
     hold_table(tmp_path / "hold.dat", 1.5962, 1.6837)
     fig = post.trip(str(tmp_path))
-    assert fig["fall_v"] == pytest.approx(1.59625, abs=1e-5)
-    assert fig["rise_v"] == pytest.approx(1.68375, abs=1e-5)
-    assert fig["hyst_mv"] == pytest.approx(87.5, abs=0.01)
+    assert fig["fall_v"] == pytest.approx(1.59625, abs=1e-5)      # between 1.5965 and 1.5960
+    # the rising window starts at 1.68 - 0.00375 - 0.002 V: the toggle between 1.68325 and 1.68375
+    assert fig["rise_v"] == pytest.approx(1.6835, abs=1e-5)
+    assert fig["hyst_mv"] == pytest.approx(87.25, abs=0.01)
     assert fig["pred_fall_v"] == pytest.approx(1.6, abs=1e-6)
     assert fig["pred_rise_v"] == pytest.approx(1.68, abs=1e-6)
     assert fig["first_decision_us"] == pytest.approx(69.525 - 2.025, abs=0.01)   # both crossings on the grid
@@ -174,33 +174,46 @@ def test_post_trip_follows_the_prediction(tmp_path):
     fig = post.trip(str(tmp_path))
     assert fig["pred_fall_v"] == pytest.approx(1.616, abs=1e-6)
     assert fig["fall_v"] == pytest.approx(1.61525, abs=1e-5)
-    assert fig["rise_v"] == pytest.approx(1.69855, abs=1e-5)
+    assert fig["rise_v"] == pytest.approx(1.6988, abs=1e-5)
 
 
-@pytest.mark.parametrize("fall, rise", [(1.5962, 1.6837), (1.6074, 1.6837), (1.5962, 1.6703)])
-def test_post_trip_step_is_the_coarser_window_in_either_order(tmp_path, fall, rise):
-    # a trip in a window's first part (1 mV a decision) gives the 1 mV step, whichever window
+@pytest.mark.parametrize("fall, rise, want", [(1.5962, 1.6837, 0.5), (1.5895, 1.6837, 1.0),
+                                              (1.5962, 1.6925, 1.0)])
+def test_post_trip_step_is_the_coarser_window_in_either_order(tmp_path, fall, rise, want):
+    # a trip in a window's last part (1 mV a decision) gives the 1 mV step, whichever window
     hold_table(tmp_path / "hold.dat", fall, rise)
-    want = 0.5 if (fall, rise) == (1.5962, 1.6837) else 1.0
     assert post.trip(str(tmp_path))["step_mv"] == pytest.approx(want, abs=0.02)
 
 
 @pytest.mark.parametrize("fall, rise, message", [
-    (1.5843, 1.6837, "outside"),      # below the falling window's end
-    (1.6125, 1.6837, "within 8"),     # right after the jump
-    (1.5962, 1.6955, "outside"),      # above the rising window's end
+    (1.5843, 1.6837, "outside"),        # below the falling window's end
+    (1.6082, 1.6837, "within 3"),       # at the falling window's third decision
+    (1.5962, 1.6745, "within 3"),       # at the rising window's second
+    (1.5962, 1.6955, "outside"),        # above the rising window's end
 ])
 def test_post_trip_refuses_a_toggle_out_of_place(tmp_path, fall, rise, message):
-    steps = FALL_STEPS[:-2] + [-0.0005] * 4
-    rsteps = RISE_STEPS[:-2] + [0.0005] * 4
+    steps = [-0.0005] * 36 + [-0.001] * 6 + [-0.0005] * 4
+    rsteps = [0.0005] * 36 + [0.001] * 3 + [0.0005] * 4
     hold_table(tmp_path / "hold.dat", fall, rise, fall_steps=steps, rise_steps=rsteps)
     with pytest.raises(m.MeasureError, match=message):
         post.trip(str(tmp_path))
 
 
+@pytest.mark.parametrize("where, message", [
+    ({"fall_start": 0.016}, "first decision saw"),
+    ({"fall_start": 0.004}, "first decision saw"),
+    ({"rise_start": -0.007}, "not 0 to 5 mV below"),
+    ({"rise_start": 0.002}, "not 0 to 5 mV below"),
+])
+def test_post_trip_refuses_a_window_that_starts_out_of_place(tmp_path, where, message):
+    hold_table(tmp_path / "hold.dat", 1.5962, 1.6837, **where)
+    with pytest.raises(m.MeasureError, match=message):
+        post.trip(str(tmp_path))
+
+
 def test_post_trip_refuses_a_set_flag_at_the_start(tmp_path):
-    # a die whose falling trip lies above 1.80 V sets the flag at the first decision
-    hold_table(tmp_path / "hold.dat", 1.85, 1.6837)
+    # a die whose falling trip lies above the window's start sets the flag at the first decision
+    hold_table(tmp_path / "hold.dat", 1.6095, 1.6837, flag0=1)
     with pytest.raises(m.MeasureError, match="first decision"):
         post.trip(str(tmp_path))
 

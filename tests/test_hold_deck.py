@@ -50,8 +50,11 @@ def test_a_flag_that_never_sets_ends_the_deck_with_its_message(tmp_path):
 
 
 def test_a_flag_that_sets_reaches_the_rising_window(tmp_path):
-    # sets below 1.59 V; the rising window starts above that, so the flag clears at once
-    code, log = run(tmp_path, "Bflag flag vss v = v(vbat) < 1.59 ? 1.2 : 0")
+    # a switch with hysteresis pulls the flag low: set below 1.59 V, clear above 1.675 V, and
+    # cleared over the first 5 us as the deck's .ic clears the real flag
+    code, log = run(tmp_path, "Rfl vdd flag 10k\nSfl flag vss ctl vss shyst\n"
+                              "Vctl ctl vbat pwl(0 1 5u 1 6u 0)\n"
+                              ".model shyst sw vt=1.6325 vh=0.0425 ron=1 roff=1g")
     assert code == 0, log[-2000:]
     assert "ended without a toggle" not in log
     rows = (tmp_path / "hold.dat").read_text().split("\n")
@@ -72,3 +75,10 @@ def test_no_redirection_in_any_deck():
                         if words.startswith("let ") and ("<" in words or ">" in words):
                             found.append(f"{file}:{k}")
     assert not found, found
+
+
+def test_a_flag_set_before_the_falling_window_ends_the_deck_with_its_message(tmp_path):
+    code, log = run(tmp_path, "Rflag flag vdd 10k")
+    assert code != 0
+    assert "hold windows: the flag is set before the falling window" in log
+    assert not (tmp_path / "hold.dat").exists()
