@@ -118,7 +118,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
    * - DR-13
      - Run 1 of the trip bench at 1.60 V set the flag on half the seeds and read tap B as tap A.
      - High
-     - Run 1 holds at 1.80 V and reads both taps before the first latch edge.
+     - The first hold period reads both taps before its first latch edge with the flag at 0, and
+       its first decision comes 5 to 14 mV above the falling prediction; a flag set before it
+       stops the deck (doc/notes/trip-hold-periods.md).
      - Row trip_fall at every corner with 5 seeds in CI (a missed window fails the run).
    * - DR-14
      - Probed inner nodes lose their names once the core is extracted.

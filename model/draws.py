@@ -1,5 +1,6 @@
-"""The model bench's deck, settled at 1.80 V as the trip bench's first run and stopped there, so
-that vref and tap A can be set beside a trip run's of the same corner and seed.
+"""The model bench's deck, settled at 1.64 V as the trip bench's first hold period and stopped at
+44 us, before the trip bench moves its cell, so that vref and tap A can be set beside a trip run's
+of the same corner and seed.
 
     python3 -m model.draws                  a command bench (sweeps/model-draws.toml): prints the figures
     python3 -m model.draws compare A B      A: folder of these runs, B: folder of trip runs
@@ -16,12 +17,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from model import bench  # noqa: E402
 
-SETTLE_END = 68.8e-6
+SETTLE_END = 44e-6
 
 
 def settle():
     folder, header, netlist = (os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    bench.SETTLE_V = 1.8
+    bench.SETTLE_V = 1.64
     bench.PREDICT_AT = SETTLE_END
     deck = os.path.join(folder, "draws.sp")
     bench.write_deck("model.sp", deck, bench.transient_values(header, netlist))

@@ -128,7 +128,7 @@ def hold_table(path, fall_trip, rise_trip, vref=0.5, ratio_a=0.5 / 1.6, ratio_b=
     starts = [d[0] for d in decs]
     latch = pulse(t, starts, 1.5e-6, VSW)
     cap = pulse(t, [s + 0.5e-6 for s in starts], 0.5e-6, VDD)
-    points = ([(0.0, 1.64), (44.5e-6, 1.64), (50.5e-6, start)] + [(d[0], d[1]) for d in one]
+    points = ([(0.0, 1.64), (50.5e-6, 1.64), (56.5e-6, start)] + [(d[0], d[1]) for d in one]
               + [(one[toggled][0] + 4e-6, one[-1][1]), (one[toggled][0] + 8e-6, start2)]
               + [(d[0], d[1]) for d in two])
     points.sort()

@@ -45,22 +45,24 @@ save v(vdd) v(cell) v(vbat) v(flag) v(cap) v(hold) v(xafe.latch_h) v(xafe.vbat_s
 * after; the first latch edge comes 67 us after the first clock edge of hold.
 
 * falling window: hold from 2.02 us with the cell at 1.64 V, amid the trips of the corners and
-* seeds; at 44 us, once the prediction from vref and tap A is within a few mV at every corner, the
-* cell goes 9 mV above it, over 6 us and 19 us before the first latch edge (69.5 us), since vref
-* rings for up to 20 us after a supply move; the prediction is read again 0.7 us before that edge
+* seeds; at 50 us, once the prediction from vref and tap A is within 1 mV at every corner (vref
+* rings after its start-up until about 52 us at slow_cold), the cell goes 9 mV above it, over 6 us
+* and 13 us before the first latch edge (69.5 us), and the prediction is read again 0.7 us before
+* that edge; starting near the trips keeps the move small, since vref rings after a supply move
+* for up to 20 us in proportion to its slope
 option xtrtol=7
-stop when time > 44u
+stop when time > 50u
 tran 250n 600u uic
 let k = v(scale)[0]
 let n = length(time) - 1
 let p1 = v(xafe.vref)[n]*v(vbat)[n]/v(xafe.tap_a)[n]
 if p1 lt 1.3 or p1 gt 1.78
-  echo "hold windows: no usable prediction at 44 us"
+  echo "hold windows: no usable prediction at 50 us"
   quit 1
 end
 let v1 = p1 + 9m
 delete all
-alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 ]
+alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 ]
 stop when time > 68.8u
 resume
 option xtrtol=1
@@ -97,7 +99,7 @@ let t_end = te + 2.5u
 delete all
 stop when v(flag) gt 0.6
 stop when time > $&t_end
-alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&tc $&vc $&te $&ve ]
+alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&tc $&vc $&te $&ve ]
 resume
 let n = length(time) - 1
 let t_fall = time[n]
@@ -111,7 +113,7 @@ end
 * edge as at 2.02 us, for a second settle count. The cell stops where it is, and while the
 * monitor is off it goes 2 mV below the rising trip expected from the first prediction and the
 * falling trip's distance from its own (the same comparator offset, less the ramp's lag both
-* ways); 19.5 us before the first latch edge, as at 50 us, it goes to 2 mV below the trip
+* ways); 19 us before the first latch edge, as at 50.5 us, it goes to 2 mV below the trip
 * expected from a new prediction from vref and tap B, and the window starts there
 let off_fall = v_fall - pred_fall
 let vdd_now = v(vdd)[n]
@@ -126,9 +128,9 @@ let tm2 = th + 8u
 let w1 = pred_rise + off_fall - 2m
 alter @vhold[pwl] = [ 0 0 2.02u 0 2.025u $&vdd_now $&th $&vdd_now $&th_end 0 $&th2 0 $&th2_end $&vdd_now ]
 if t_fall gt tc
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 ]
 else
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 ]
 end
 
 * the decision that toggled, and any that follows before the monitor is off, at tolerance 1
@@ -147,9 +149,9 @@ let w2 = p2r + off_fall - 2m
 let tw1 = t_move + 0.5u
 let tw2 = t_move + 6.5u
 if t_fall gt tc
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 ]
 else
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 ]
 end
 let t_read = latch2 - 0.7u
 delete all
@@ -182,9 +184,9 @@ delete all
 stop when v(flag) lt 0.6
 stop when time > $&t_end
 if t_fall gt tc
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 $&ta2 $&v_start2 $&tc2 $&vc2 $&te2 $&ve2 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&tc $&vc $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 $&ta2 $&v_start2 $&tc2 $&vc2 $&te2 $&ve2 ]
 else
-  alter @vcell[pwl] = [ 0 0 1u 1.64 44.5u 1.64 50.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 $&ta2 $&v_start2 $&tc2 $&vc2 $&te2 $&ve2 ]
+  alter @vcell[pwl] = [ 0 0 1u 1.64 50.5u 1.64 56.5u $&v1 $&ta $&v_start $&t_fall $&v_fall $&tm1 $&v_fall $&tm2 $&w1 $&tw1 $&w1 $&tw2 $&w2 $&ta2 $&v_start2 $&tc2 $&vc2 $&te2 $&ve2 ]
 end
 resume
 

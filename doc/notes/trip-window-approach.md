@@ -20,3 +20,7 @@
   the momentary trip (vref over the tap A ratio) at tt, slow_cold and fast_hot, and the windows
   toggled after 23 to 29 decisions. The trips were 1.5992, 1.6020 and 1.6030 V falling and
   1.6816, 1.6845 and 1.6851 V rising. The approach costs 6 decisions.
+
+The slope and the rising window's approach were replaced on 2026-12-23 by two hold periods whose
+windows start near their trips, the cell moved during each settle count
+(doc/notes/trip-hold-periods.md).
