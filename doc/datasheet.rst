@@ -181,7 +181,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone of commit
-7491e23 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
+20d7309 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
 PASS on both). Every bench but the trim bench runs with the trim pins low, at the untrimmed
 code. Sources are named as follows.
 
@@ -208,16 +208,16 @@ it is called nominal.
      - Bench
    * - Falling trip (V)
      - hold mode, 0.5 mV a decision, 5 seeds
-     - 1.5723 to 1.6174
-     - 1.5763 to 1.6202
-     - 1.5725 to 1.6218
+     - 1.5720 to 1.6176
+     - 1.5763 to 1.6200
+     - 1.5726 to 1.6219
      - 1.5 to 1.7 (stretch 1.55 to 1.65)
      - trip
    * - Hysteresis (mV)
      - 5 seeds
-     - 76.9 to 79.6
-     - 77.6 to 79.7
-     - 76.9 to 79.3
+     - 77.5 to 79.3
+     - 77.8 to 79.8
+     - 76.9 to 79.0
      - 40 to 120
      - trip
    * - Wrong flags
@@ -393,7 +393,7 @@ each.
 
 The hysteresis follows the code: on the core alone it is about 63 mV at s = -16, 74 mV at
 s = 0 and 90 mV at s = +15, since tap B lies a fixed 7 units below tap A (the whole circuit's
-at s = 0 is 76 to 79 mV, trip bench).
+at s = 0 is 77 to 80 mV, trip bench).
 
 Trim procedure at test, 27 C, as the trim bench runs it:
 
@@ -650,13 +650,14 @@ l 2u (startup_iref_slow, 108 us against 60 us), one preamplifier input device si
 failures), the divider's tap switches drawn crossed (LVS of the divider) and the gates of trim
 bits 1 and 2 swapped (trim_step_tt, a step of -1.56%).
 
-CI's run above took 25 min 33 s and 169.5 CPU-minutes of its 180, alone on the 8 cores. The
-machine read the same work about 30% slower than at 5601d0d, and with the trim bench inside it
-the run of 702b9b0 took 227.5 (doc/notes/ci-cost.md). CI's run of e9483e4, whose hold-mode
-decks run their settle and the decide bench's cold samples at xtrtol 7, took 22 min 58 s and
-149.0 CPU-minutes, SIGNOFF PASS on both. No run of CI stopped at the npn13G2
-units; a hold-mode run that stops is run again from t = 0 at reltol 5e-5 and says so (DR-22,
-doc/notes/sim-npn-rerun.md).
+CI's run above took 17 min 32 s and 116.1 CPU-minutes of its 180, alone on the 8 cores. The trip
+and decide benches find each trip in a hold period of its own, the cell taken near the trip
+during the settle count, and the core benches factor on KLU (doc/notes/trip-hold-periods.md,
+doc/notes/sim-klu-core.md); the trips lie within 0.4 mV of CI's run of e9483e4 on the same dies,
+which took 149.0 CPU-minutes. CI's own machine read e340640 at 220.3, 1.48 times this machine, and
+with the trim bench inside, the run of 702b9b0 took 227.5 here (doc/notes/ci-cost.md). No run of
+CI stopped at the npn13G2 units; a hold-mode run that stops is run again from t = 0 at reltol
+5e-5 and says so (DR-22, doc/notes/sim-npn-rerun.md).
 
 What was not shown: the rising trip is predicted by the model but not compared with the
 transistors; the noise figures are estimates from .noise; the order of cap's fall and sel's

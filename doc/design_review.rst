@@ -178,10 +178,14 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        their settle and cold samples (doc/notes/sim-xtrtol.md). The trip bench no longer needs
        nominal runs, and a planted trim fault aims at a one-run row. On this machine CI read
        about 30% slower than at 5601d0d for the same work, and with the trim bench it took 227.5
-       CPU-minutes, so the bench and its rows stay outside CI (doc/notes/ci-cost.md).
+       CPU-minutes. CI's own machine then read e340640 at 220.3, 1.48 times this machine. The
+       hold-mode windows now run in two hold periods, the cell taken near each trip during the
+       settle count (doc/notes/trip-hold-periods.md), and the core benches factor on KLU
+       (doc/notes/sim-klu-core.md). The trim bench and its rows stay outside CI
+       (doc/notes/ci-cost.md).
      - Open: ``make trim-check`` and ``make trim-seeds`` outside CI; .ci/run's printed CPU time,
-       149.0 CPU-minutes at e9483e4 without the trim bench (about 184 with its 34.7) and 227.5 at
-       702b9b0 with it.
+       116.1 CPU-minutes at 20d7309 without the trim bench (about 151 with its 34.7, about 223 at
+       the pace of CI's own machine), 149.0 at e9483e4 and 227.5 at 702b9b0 with it.
    * - DR-21
      - At crossings of the specification's ranges the trip bench stopped before its first
        decision: latch_h is lifted to 0.19 to 0.35 V for a few nanoseconds as vbat_sw rises,
@@ -224,9 +228,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Every saving and cost is measured: xtrtol was compared again bench by bench and taken
        where the figures held (doc/notes/sim-xtrtol.md), and CI's cost is recorded bench by
        bench (doc/notes/ci-cost.md).
-     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0, 7491e23 and e9483e4, and
-       the total that .ci/run prints (149.0 CPU-minutes at e9483e4, on a machine that read the
-       same work about 30% slower than at 5601d0d).
+     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0, 7491e23, e9483e4 and
+       20d7309, and the total that .ci/run prints (116.1 CPU-minutes at 20d7309; 220.3 for
+       e340640 on CI's own machine, against 149.0 here for the same benches at e9483e4).
    * - DR-25
      - A schematic fault stops reaching the simulation once its block is drawn.
      - High

@@ -84,8 +84,8 @@ configuration `signoff/kosdip_core.toml` judges the core on signoff's own extrac
 ## Results
 
 The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone of commit 7491e23 (`.ci/run`: both configurations SIGNOFF PASS; 25 min 33 s wall
-and 169.5 CPU-minutes of its 180 on 8 cores, alone on the machine; doc/notes/ci-cost.md). In the
+clean clone of commit 20d7309 (`.ci/run`: both configurations SIGNOFF PASS; 17 min 32 s wall
+and 116.1 CPU-minutes of its 180 on 8 cores, alone on the machine; doc/notes/ci-cost.md). In the
 whole-circuit benches the bandgap and the divider are the extracted layout (capacitance only,
 rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with estimated
 wire loads, with the trim pins low (the untrimmed code). The model's figures are computed from
@@ -93,15 +93,16 @@ inputs measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V
 (ss, 0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
 passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and
 model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
-figures with their plots. CI's run of e9483e4, whose hold-mode decks run their settle and the
-decide bench's cold samples at xtrtol 7 (every trip and decide figure unchanged on the seeds
-compared), took 22 min 58 s and 149.0 CPU-minutes with SIGNOFF PASS on both.
+figures with their plots. The trip and decide benches find each trip in a hold period of its
+own, the cell taken near the trip during the settle count (doc/notes/trip-hold-periods.md); on
+the same dies their trips lie within 0.4 mV of CI's run of e9483e4. CI's own machine read
+e340640, one commit before these benches, at 220.3 CPU-minutes, 1.48 times this machine.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5723 to 1.6174 | 1.5763 to 1.6202 | 1.5725 to 1.6218 | trip |
+| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5720 to 1.6176 | 1.5763 to 1.6200 | 1.5726 to 1.6219 | trip |
 | trip_fall_50mv (stretch), 5 seeds | 1.55 to 1.65 V | met | met | met | trip |
-| hysteresis, 5 seeds | 40 to 120 mV | 76.9 to 79.6 | 77.6 to 79.7 | 76.9 to 79.3 | trip |
+| hysteresis, 5 seeds | 40 to 120 mV | 77.5 to 79.3 | 77.8 to 79.8 | 76.9 to 79.0 | trip |
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
 | charge, 3 seeds | 0.5 nC | 0.228 | | | charge |
@@ -138,7 +139,8 @@ the rising clock edge (logic_bench), the divider's tap switches drawn crossed (L
 bits' gates swapped (trim_step_tt).
 
 The trim bench (outside CI; its rows stand in `signoff/pending`, since with its nine runs CI's
-run of 702b9b0 took 227.5 CPU-minutes against 180): in that run trim_trip (1.584 to 1.616 V)
+run of 702b9b0 took 227.5 CPU-minutes against 180, and at the pace of CI's own machine they would
+still exceed it): in that run trim_trip (1.584 to 1.616 V)
 and trim_trip_half (1.592 to 1.608 V) were met at the three corners with three seeds, 1.59659
 to 1.60232 V; `make trim-seeds` at e886dad trimmed 30 seeds at tt to 1.59625 to 1.60375 V (sigma
 2.34 mV), against an untrimmed 1.5648 to 1.6323 V (sigma 17.7 mV) over the same seeds (`make

@@ -106,16 +106,76 @@ and 187.9 CPU-minutes, over the budget, with both configurations SIGNOFF PASS. T
 measure the budget, since the extra run slowed every other; a run of the final commit alone is
 still owed.
 
+## CI's run of e340640 on CI's own machine
+
+e340640 differs from bf75d81 only in this note. The project's CI ran it in 33 min 15 s and
+printed 220.3 CPU-minutes, over the budget, with both configurations SIGNOFF PASS. Its kosdip
+spec step took 1452 s against 985 s in the run of e9483e4 here, so CI's machine read the same
+work about 1.5 times slower than this one had a day before. This machine was slower on the day
+too: the trip deck of e9483e4 at tt seed 1, run again alone on 2026-12-23, took 308 s against 230
+s in that CI run. The budget has to hold on such a machine, so the benches were cut further.
+
+## CI's run of cd3462e, failed
+
+The hold-mode windows in two hold periods (doc/notes/trip-hold-periods.md) and KLU on the core
+benches (doc/notes/sim-klu-core.md). kosdip failed: at slow_cold seeds 2, 3 and 4 the trip and
+decide decks stopped with the cell outside the window's start (the prediction read too early),
+so five rows had runs without a value. kosdip_core passed, its spec step in 67 s against 202 s.
+The run printed 14 min 37 s and 95.7 CPU-minutes; with five hold-mode runs stopped early it is
+not a measure of the whole.
+
+| bench | runs | CPU-minutes | e9483e4 |
+|---|---|---|---|
+| trip, of which 3 stopped at 68.8 us | 15 | 28.6 | 57.4 |
+| decide, of which 2 stopped at 68.8 us | 9 | 19.6 | 33.7 |
+| model | 10 | 13.5 | 11.2 |
+| startup | 12 | 8.8 | 8.7 |
+| ramp | 3 | 5.5 | 5.2 |
+| sleep, vbat_first, charge, stab | 12 | 9.1 | 8.4 |
+| kosdip_core: core (KLU) | 15 | 2.0 | 4.6 |
+| kosdip_core: trim_dc (KLU) | 10 | 4.2 | 13.9 |
+
+## CI's run of 20d7309
+
+17 min 32 s and 116.1 CPU-minutes, both configurations SIGNOFF PASS: the hold-mode windows in
+two hold periods with the move read at 50 us (doc/notes/trip-hold-periods.md), and KLU on the
+core benches (doc/notes/sim-klu-core.md). Every trip moved by -0.39 to +0.34 mV from the run of
+e9483e4 on the same dies, less than one fine step, and every other figure of both
+configurations is equal to the printed digit.
+
+| bench | runs | CPU-minutes | e9483e4 |
+|---|---|---|---|
+| trip | 15 | 38.4 | 57.4 |
+| decide | 9 | 29.6 | 33.7 |
+| model | 10 | 11.6 | 11.2 |
+| startup | 12 | 8.0 | 8.7 |
+| ramp | 3 | 5.3 | 5.2 |
+| sleep, vbat_first, charge, stab | 12 | 10.0 | 8.4 |
+| flow, logic, reset | 3 | 1.4 | 1.3 by the same count of folders |
+| kosdip's faults (model, startup, logic) | 3 | 1.9 | 1.9 |
+| kosdip_core: core (KLU) | 15 | 2.2 | 4.6 |
+| kosdip_core: trim_dc (KLU) | 10 | 6.3 | 13.9 |
+| kosdip_core's faults | 2 | 0.7 | 1.2 |
+
+A trip run counted 18,739 to 26,864 accepted time points (22,490 on average) against 32,833 to
+33,886 before; its windows now start 9 mV above the falling prediction and 2 mV below the rising
+trip that the falling one points to, so a run costs more the further its falling trip lies below
+the prediction. A decide run spends about 80 s on its four cold samples and 93 to 133 s on its
+windows (14,527 to 18,343 points against 27,276 at tt seed 1 before).
+
 ## The trim bench against the budget
 
-The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 149.0 of
-e9483e4 they would come to about 184, over the 180 budget and well over the 165 target. The
-bench and its rows therefore stay outside CI, as make targets (`make trim-check`, `make
-trim-seeds`), and the rows stand in signoff/pending with this reason.
+The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of
+20d7309 they would come to about 151 measured here, inside the 165 target. But CI's own machine
+read e340640 at 220.3 CPU-minutes, 1.48 times what this machine read for the same benches at
+e9483e4, and at that pace 151 would come to about 223, over the 180 budget, while 116.1 comes to
+about 172. The bench and its rows therefore stay outside CI, as make targets (`make
+trim-check`, `make trim-seeds`), and the rows stand in signoff/pending with this reason.
 
 ## Reruns
 
-No run of the three CI runs stopped, so no rerun was paid. Outside CI, over the 108 hold-mode
+No hold-mode run of CI's runs here stopped at the npn13G2 units, up to that of 20d7309, so no rerun
+was paid. Outside CI, over the 108 hold-mode
 runs of e886dad (`make crossings`, `make trip-seeds` and `make trim-seeds`), one stopped: the
 model bench at sf_hot_low, at 87.031 us. Its rerun from t = 0 at reltol 5e-5 without xtrtol made
 that run 169.9 s long, against 64 to 76 s for the other eleven model runs of the sweep

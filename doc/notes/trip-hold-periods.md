@@ -19,8 +19,8 @@
   the rising window, 0.5 mV a decision to 12 mV above a new prediction from tap B. post.py
   finds each window in its own hold period, and refuses a toggle within its first three
   decisions, a start outside its place, or the flag already set (the deck refuses that too).
-- Runs: ngspice on the decks that benches/hold.py writes at the commit that follows cd3462e (the
-  move at 50 us), with the header and netlist of CI's run of cd3462e, seven at a time; the
+- Runs: ngspice on the decks that benches/hold.py writes at 20d7309 (the move at 50 us), with the
+  header and netlist of CI's run of cd3462e, seven at a time; the
   figures before are CI's run of e9483e4 on the same dies. Figures from benches/post.py trip.
 
 | run | fall (V), before / now | rise (V), before / now | points, before / now |
