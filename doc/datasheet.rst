@@ -612,7 +612,8 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
    * - ``make crossings``
      - eight crossings of the specification's ranges for the blocks' benches, and twelve for
        the trip, decide, model and trim benches, at e886dad; every figure within its row, the
-       stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0)
+       stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0); the
+       trip and decide benches again at 20d7309, every figure within its row
      - extracted core
    * - ``make sleep-sweep``
      - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
@@ -627,8 +628,8 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
      - the model bench's mismatch draws equal to the trip bench's at 10 runs
      - extracted core
    * - ``make trip-seeds``
-     - the untrimmed falling trip over 30 seeds at tt, 1.5648 to 1.6323 V, sigma 17.7 mV, every
-       seed through without a rerun
+     - the untrimmed falling trip over 30 seeds at tt, 1.5649 to 1.6325 V, sigma 17.7 mV, every
+       seed through without a rerun (20d7309)
      - extracted core
    * - ``make trim-check``
      - trim_trip and trim_trip_half at three corners, three seeds each (last run at 643a509;

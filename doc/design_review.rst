@@ -262,4 +262,5 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        instances, order and seed. Its one added element, a source in series with the
        comparator's input, comes after every other.
      - Row model_trip in CI. ``make model-draws``: vref and tap A of the model bench equal the
-       trip bench's to 0.1 uV at the same time point in ten runs (doc/notes/model-records.md).
+       trip bench's to 0.1 uV at the same time point in ten runs, and within 0.12 uV in nine
+       runs against the trip bench's two hold periods (doc/notes/model-records.md).

@@ -1,6 +1,6 @@
 """The model bench's deck, settled at 1.64 V as the trip bench's first hold period and stopped at
-44 us, before the trip bench moves its cell, so that vref and tap A can be set beside a trip run's
-of the same corner and seed.
+50 us, where the trip bench reads its first prediction before it moves the cell, so that vref and
+tap A can be set beside a trip run's of the same corner and seed.
 
     python3 -m model.draws                  a command bench (sweeps/model-draws.toml): prints the figures
     python3 -m model.draws compare A B      A: folder of these runs, B: folder of trip runs
@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from model import bench  # noqa: E402
 
-SETTLE_END = 44e-6
+SETTLE_END = 50e-6
 
 
 def settle():

@@ -154,7 +154,8 @@ samples and the wrong-decision curve (`make model-records`), the model bench's m
 beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
 trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`). `make crossings` also
 runs the trip, decide, model and trim benches at twelve crossings of skewed MOS, passives and
-supplies, where every figure met its row at e886dad (doc/notes/crossings.md).
+supplies, where every figure met its row at e886dad, and the trip and decide benches again at
+20d7309 (doc/notes/crossings.md).
 
 ## Use
 

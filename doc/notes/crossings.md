@@ -99,6 +99,35 @@ decide --corner fs_hot_low --samples 0`, run at that commit beside CI, stopped a
 instant, was rerun (reruns = 1) and gave 0 wrong flags, 67.9841 us and hold trips of 1.60198
 and 1.68355 V, the figures of e886dad, in 14 minutes (6 to the stop, 8 for the rerun).
 
+At commit 20d7309, whose trip and decide benches find each trip in a hold period of its own
+(trip-hold-periods.md), the same command for the trip and decide benches (`signoff sim
+sweeps/crossings.toml trip decide --corner` with the twelve crossings `--samples 0 -j 4`, beside
+`make trip-seeds`) gave every figure, without a rerun, and met every row. The falling trips lie
+within 0.4 mV of the table above (1.59993 to 1.60379 V), the hysteresis within 0.7 mV (77.77 to
+78.83 mV), every decide run gave 0 wrong flags and 67.9841 us, and the first hold decision came
+67.4866 to 67.4882 us after hold rose. The trip runs counted 21,128 to 22,685 time points.
+
+| crossing | trip fall (V) | rise (V) | hysteresis (mV) | decide hold fall (V) | decide hold rise (V) |
+|---|---|---|---|---|---|
+| sf_cold_low | 1.60037 | 1.67861 | 78.23 | 1.59865 | 1.67948 |
+| sf_cold_high | 1.59994 | 1.67869 | 78.75 | 1.59871 | 1.67955 |
+| sf_hot_low | 1.60321 | 1.68190 | 78.68 | 1.60199 | 1.68378 |
+| sf_hot_high | 1.60327 | 1.68197 | 78.69 | 1.60204 | 1.68385 |
+| fs_cold_low | 1.60054 | 1.67832 | 77.77 | 1.59882 | 1.67970 |
+| fs_cold_high | 1.60059 | 1.67837 | 77.77 | 1.59887 | 1.67975 |
+| fs_hot_low | 1.60342 | 1.68222 | 78.80 | 1.60219 | 1.68309 |
+| fs_hot_high | 1.60346 | 1.68226 | 78.79 | 1.60223 | 1.68313 |
+| ss_bcs | 1.59993 | 1.67861 | 78.67 | 1.59871 | 1.67949 |
+| ss_bcs_high | 1.60002 | 1.67871 | 78.68 | 1.59880 | 1.67959 |
+| ff_wcs_low | 1.60379 | 1.68212 | 78.33 | 1.60206 | 1.68300 |
+| ff_wcs | 1.60333 | 1.68217 | 78.83 | 1.60211 | 1.68305 |
+
+The model and trim benches ran at the twelve crossings at 20d7309 as well (`signoff sim
+sweeps/crossings.toml model trim --corner` with the twelve crossings `--samples 0 -j 4`, beside
+`make trim-seeds`); their decks are those of e886dad, and every figure of the table above came
+again to the printed digit. The model run at sf_hot_low stopped and was rerun again (reruns = 1);
+no other run stopped.
+
 The target exited with status 1, because at the same commit the stab bench at ss_bcs found the
 bandgap's off state as its operating point (stab-extracted-operating-point.md). With the
 shifters' states among its nodesets (commit 702b9b0) `signoff sim sweeps/crossings.toml stab

@@ -93,21 +93,26 @@ node that the check does not see was not examined.
 
 ## Draws against the trip bench
 
-`signoff sim sweeps/model-draws.toml draws` runs the model bench's deck settled at 1.80 V as the trip
-bench's first run and stops at 68.8 us. `python3 -m model.draws compare DRAWS TRIPS` sets vref
-and tap A beside a trip run's at the same time point. Against the last CI run's trip benches
-(seeds 1 to 3 at each corner) and a fresh nominal trip run at tt (build/signoff/model-trip),
-vref and tap A agreed to the last printed digit (0.1 uV) in all ten runs, and every time point
-fell on the trip run's own (68.8162 us at tt, 68.8180 at slow_cold, 68.8005 at fast_hot).
+`signoff sim sweeps/model-draws.toml draws` runs the model bench's deck settled at 1.64 V, as the
+trip bench's first hold period, and stops at 50 us, where the trip bench reads the prediction for
+its move and before the cell moves. `python3 -m model.draws compare DRAWS TRIPS` sets vref and
+tap A beside a trip run's at the same time point.
 
-| run | vref (V), both benches |
-|---|---|
-| tt | 0.4997654 |
-| tt samples 1, 2, 3 | 0.4997342, 0.4986349, 0.5020441 |
-| slow_cold samples 1, 2, 3 | 0.5013761, 0.5004534, 0.5028574 |
-| fast_hot samples 1, 2, 3 | 0.4996517, 0.4981413, 0.5031127 |
+At commit cef7e7b's decks with the stop at 50 us (the commit after it), against the trip runs of
+CI's run of 20d7309 (seeds 1 to 3 at each corner): vref agreed to the last printed digit (0.1 uV)
+at tt and fast_hot and within 0.12 uV at slow_cold, where vref still moves and the two decks'
+time points differ (the model deck factors on KLU, the trip deck on Sparse); tap A within
+0.01 uV.
 
-Run folders: build/signoff/model-draws and model-draws-nom.
+| run | vref (V), model deck | trip bench |
+|---|---|---|
+| tt samples 1, 2, 3 | 0.4987436, 0.5028163, 0.4908856 | the same |
+| slow_cold samples 1, 2, 3 | 0.5003583, 0.5041626, 0.4927238 | 0.5003582, 0.5041627, 0.4927237 |
+| fast_hot samples 1, 2, 3 | 0.4991007, 0.5033358, 0.4908958 | the same |
+
+The record before, at the trip bench's earlier settle at 1.80 V and 68.8 us, agreed to 0.1 uV in
+ten runs, the nominal tt among them (run folders build/signoff/model-draws and
+model-draws-nom then).
 
 ## A year of hourly samples
 

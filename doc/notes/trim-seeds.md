@@ -24,6 +24,14 @@ rerun. Seed 1 at tt and at fast_hot needed a second try from cold.
 | fast_hot | 2 | -1 | -1 | 1.60232 | +2.32 |
 | fast_hot | 3 | +4 | +4 | 1.60124 | +1.24 |
 
+## make trim-seeds at 20d7309: 30 seeds at tt
+
+The same command at commit 20d7309 (`signoff sim sweeps/trim.toml trim --corner tt --samples
+30`, four at a time beside four runs of the hold-mode crossings), whose trim deck and circuit are
+those of e886dad: every seed gave the code and the falling trip of the table below to the printed
+digit, none was rerun, and trim_trip and trim_trip_half were met on all 30 (1.59625 to 1.60375 V,
+sigma 2.34 mV). Runs took 151 to 210 s.
+
 ## make trim-seeds at e886dad: 30 seeds at tt
 
 `make trim-seeds` at commit e886dad, whose configuration then held the bench (`signoff sim

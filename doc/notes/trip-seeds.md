@@ -4,6 +4,24 @@ The trip bench (hold-mode windows, 0.5 mV a decision near each trip) on the whol
 the core extracted, the trim pins low (the untrimmed code), outside CI. Command: `signoff sim
 signoff/kosdip.toml trip --corner tt --samples 30`, the recipe of `make trip-seeds`.
 
+## Run at 20d7309
+
+The same command at commit 20d7309, whose trip bench finds each trip in a hold period of its own,
+the cell taken near the trip during the settle count (trip-hold-periods.md), four at a time
+beside four runs of the hold-mode crossings. Every seed gave a figure without a rerun.
+
+- Falling trip 1.56494 to 1.63247 V, mean 1.5950 V, sigma 17.7 mV; every seed inside trip_fall
+  and its stretch. Each lies within -0.32 and +0.24 mV of the run of e886dad below, less than
+  one fine step.
+- Hysteresis 76.5 to 80.0 mV. First hold decision 67.487 us after hold rose.
+- Falling trip less its prediction: -9.06 to +4.83 mV. The window starts 9 mV above the
+  prediction and refuses a toggle in its first three decisions, so it holds trips up to about
+  7.5 mV above; seed 27, 9.06 mV below, toggled just past the window's 0.5 mV part (step 0.71
+  mV). The rising trip lay 1.5 to 3.6 mV further from its prediction than the falling one did
+  from its own, above the rising window's start at 2 mV below.
+- ngspice's own count: 16,529 to 29,687 accepted time points a run, 22,562 on average, against
+  33,708 to 35,264 at e886dad.
+
 ## Run at e886dad
 
 The bench is a command by now (benches/hold.py), which reruns a stopped run from t = 0 at reltol
