@@ -426,7 +426,7 @@ Trimmed accuracy, from the trim bench on the whole circuit with the core extract
      - 1.59659 to 1.60232
      - -3.41 to +2.32
      - trim_trip (1.584 to 1.616 V) and trim_trip_half (1.592 to 1.608 V) met
-   * - ``make trim-seeds`` at e886dad: 30 seeds at tt
+   * - ``make trim-seeds`` at e886dad and 20d7309: 30 seeds at tt
      - 1.59625 to 1.60375
      - -3.75 to +3.75, sigma 2.34
      - both met on every seed
@@ -625,7 +625,8 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
      - a year of hourly samples at each corner, and the wrong-decision curve
      - model, extracted core
    * - ``make model-draws``
-     - the model bench's mismatch draws equal to the trip bench's at 10 runs
+     - the model bench's mismatch draws beside the trip bench's, vref within 0.12 uV in nine
+       runs (5975260)
      - extracted core
    * - ``make trip-seeds``
      - the untrimmed falling trip over 30 seeds at tt, 1.5649 to 1.6325 V, sigma 17.7 mV, every
@@ -636,7 +637,8 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
        the same runs were in CI's run of 702b9b0)
      - extracted core
    * - ``make trim-seeds``
-     - the trimmed falling trip over 30 seeds at tt, 1.59625 to 1.60375 V
+     - the trimmed falling trip over 30 seeds at tt, 1.59625 to 1.60375 V (e886dad, and the same
+       codes and trips at 20d7309)
      - extracted core
 
 Open items

@@ -98,7 +98,7 @@ trip bench's first hold period, and stops at 50 us, where the trip bench reads t
 its move and before the cell moves. `python3 -m model.draws compare DRAWS TRIPS` sets vref and
 tap A beside a trip run's at the same time point.
 
-At commit cef7e7b's decks with the stop at 50 us (the commit after it), against the trip runs of
+At commit 5975260 (the stop at 50 us), against the trip runs of
 CI's run of 20d7309 (seeds 1 to 3 at each corner): vref agreed to the last printed digit (0.1 uV)
 at tt and fast_hot and within 0.12 uV at slow_cold, where vref still moves and the two decks'
 time points differ (the model deck factors on KLU, the trip deck on Sparse); tap A within
