@@ -163,6 +163,14 @@ trip that the falling one points to, so a run costs more the further its falling
 the prediction. A decide run spends about 80 s on its four cold samples and 93 to 133 s on its
 windows (14,527 to 18,343 points against 27,276 at tt seed 1 before).
 
+## CI's run of f25673e
+
+f25673e differs from 20d7309 only in docs, model/draws.py and the sweep that runs it. 13 min 52 s
+and 90.9 CPU-minutes, both configurations SIGNOFF PASS, every figure of kosdip equal to the run
+of 20d7309 to the printed digit. trip 29.0, decide 21.2 and model 10.2 CPU-minutes: the same
+work read about a quarter faster than an hour and a half before, on the same machine, so the
+runs above are compared bench by bench and not by their totals alone.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of
