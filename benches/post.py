@@ -59,7 +59,7 @@ def ramp(d):
 HOLD_COLUMNS = ["v(vdd)", "v(cell)", "v(vbat)", "v(flag)", "v(cap)", "v(hold)", "v(xafe.latch_h)",
                 "v(xafe.vbat_sw)", "v(xafe.vref)", "v(xafe.tap_a)", "v(xafe.tap_b)"]
 # about the predicted trips, as benches/include/hold_windows.spice
-FALL_WINDOW = (-0.015, 0.010)
+FALL_WINDOW = (-0.015, 0.014)      # up to the highest start the deck allows
 RISE_WINDOW = (-0.020, 0.015)
 FALL_START = (0.005, 0.014)       # the falling window's start, about its prediction
 RISE_START = (-0.005, 0.0005)      # the rising window's, about the prediction moved by the falling trip's offset
