@@ -42,7 +42,9 @@ save v(vdd) v(cell) v(vbat) v(flag) v(cap) v(hold) v(xafe.latch_h) v(xafe.vbat_s
 * count, which has no latch edge and runs at ngspice's default truncation tolerance, so the
 * decisions are spent near the trip; the windows go back to the 1 that the XSPICE parts set,
 * since at 7 their latch edges stop npn13G2 units. Clock edges rise at 0.5 us and every 1 us
-* after; the first latch edge comes 67 us after the first clock edge of hold.
+* after. The first latch edge of a hold period comes 66 us after the first rising clock edge of
+* hold, and one cycle later (69.5 us) in the first period, whose clock edge at 2.5 us the
+* sequencer still spends leaving reset.
 
 * falling window: hold from 2.02 us with the cell at 1.64 V, amid the trips of the corners and
 * seeds; at 50 us, once the prediction from vref and tap A is within 1 mV at every corner (vref
@@ -122,7 +124,7 @@ let th_end = th + 5n
 let edge = (ceil(th*1e6 + 11.5) + 0.5)*1u
 let th2 = edge - 480n
 let th2_end = th2 + 5n
-let latch2 = edge + 67u
+let latch2 = edge + 66u
 let tm1 = th + 4u
 let tm2 = th + 8u
 let w1 = pred_rise + off_fall - 2m
@@ -145,6 +147,10 @@ stop when time > $&t_move
 resume
 let n = length(time) - 1
 let p2r = v(xafe.vref)[n]*v(vbat)[n]/v(xafe.tap_b)[n]
+if p2r lt pred_fall or p2r gt 1.85
+  echo "hold windows: no usable rising prediction in the second settle"
+  quit 1
+end
 let w2 = p2r + off_fall - 2m
 let tw1 = t_move + 0.5u
 let tw2 = t_move + 6.5u
@@ -161,6 +167,11 @@ option xtrtol=1
 let n = length(time) - 1
 if v(flag)[n] lt 0.6
   echo "hold windows: the flag cleared before the rising window"
+  quit 1
+end
+let after_quiet = time gt t_quiet
+if vecmax(v(xafe.latch_h)*after_quiet) gt 0.3
+  echo "hold windows: latch_h rose while the monitor should have been off or settling"
   quit 1
 end
 let pred_rise2 = v(xafe.vref)[n]*v(vbat)[n]/v(xafe.tap_b)[n]

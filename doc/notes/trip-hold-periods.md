@@ -55,3 +55,12 @@
     194.5 us, as xtrtol 7 does (design review DR-22); the windows stay at 1.
 - The falling window's start covers trips up to 7.5 mV above the prediction; the seeds of CI
   lie between 6.2 mV below and 2.3 mV above it.
+- Found in review after CI's run of 4891f69: the deck took the second period's first latch edge
+  to come 67 us after its first rising clock edge, as in the first period, but the first period
+  spends its clock edge at 2.5 us leaving reset, so the second comes one cycle earlier (66 us).
+  The second period's prediction was then read 0.3 us after its first latch edge, and that first
+  decision ran at xtrtol 7. post.py had read the prediction before the edge all along, so no
+  figure was wrong. The deck now times the second period from 66 us and stops if latch_h rises
+  between the falling window's end and the rising window's prediction; on the decks of 4891f69's
+  CI at tt seed 1, slow_cold seed 3 and fast_hot seed 2 the falling trips are unchanged and the
+  rising ones moved by 0 to +0.26 mV, and the decide deck at tt seed 1 still gave 0 wrong flags.
