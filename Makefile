@@ -29,16 +29,21 @@ lag: $(COSIM) reduced
 	signoff sim signoff/kosdip.toml trip --corner tt --samples 0 --at ramp_scale=1,0.25 --out $(LAG) -j 2
 	python3 benches/post.py lag $(LAG)/spec/trip/tt_ramp_scale_1.0 $(LAG)/spec/trip/tt_ramp_scale_0.25
 
-# the drawn core, from the kit's PCells (PYTHON_EXE has the klayout module); the PCell library
+# the drawn blocks, from the kit's PCells (PYTHON_EXE has the klayout module); the PCell library
 # preprocesses its modules into fixed names under TMPDIR, so each build gets its own
 gds:
 	mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/comparator.py
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/ibias.py
 
-# the drawn core extracted, then its rhigh units joined for the whole-circuit benches
+# the drawn blocks extracted, then reduced for the whole-circuit benches: the core's rhigh units
+# joined, every block's fingers joined and its devices named as in the schematic
 reduced: gds
 	signoff extract signoff/kosdip_core.toml bandgap divider
-	python3 layout/reduce.py bandgap divider
+	signoff extract signoff/kosdip_comparator.toml comparator
+	signoff extract signoff/kosdip_ibias.toml ibias
+	python3 layout/reduce.py bandgap divider comparator ibias
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q --disable-pip-version-check pytest

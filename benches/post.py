@@ -286,8 +286,76 @@ def vbat_first(d):
     }
 
 
+def comparator(d):
+    """The comparator alone on an input ramped up and back down through its threshold: each
+    decision read 300 ns after latch_h rises. The offset is the mean of the two toggles, so
+    the preamplifier's lag, equal and opposite on the two ramps, drops out."""
+    cols = ["v(inp)", "v(inn)", "v(latch_h)", "v(outp)", "v(outn)", "i(vsw)"]
+    tab = _tab(d, "comparator.dat", cols)
+    t = tab["time"]
+    rail = max(tab["v(latch_h)"])
+    edges = m.crossings(t, tab["v(latch_h)"], 0.5 * rail, "rise")
+    if len(edges) != 160:
+        raise m.MeasureError(f"{len(edges)} latch edges, expected 160")
+    inputs, flags, times = [], [], []
+    for edge in edges:
+        outp = m.value_at(t, tab["v(outp)"], edge + 0.3e-6)
+        outn = m.value_at(t, tab["v(outn)"], edge + 0.3e-6)
+        if abs(outp - outn) < 0.5 * rail:
+            raise m.MeasureError(f"decision at {edge*1e6:.2f} us undecided")
+        inputs.append(m.value_at(t, tab["v(inp)"], edge) - m.value_at(t, tab["v(inn)"], edge))
+        flags.append(int(outp > outn))
+        split = [x for x in m.crossings(t, [a - b for a, b in zip(tab["v(outp)"], tab["v(outn)"])],
+                                        0.5 * rail if outp > outn else -0.5 * rail,
+                                        "rise" if outp > outn else "fall") if edge < x < edge + 0.3e-6]
+        if not split:
+            raise m.MeasureError(f"decision at {edge*1e6:.2f} us: no output edge")
+        times.append(split[0] - edge)
+    toggles = []
+    for half in (slice(0, 80), slice(80, 160)):
+        part_in, part_flag = inputs[half], flags[half]
+        changes = [k for k in range(1, len(part_flag)) if part_flag[k] != part_flag[k - 1]]
+        if len(changes) != 1:
+            raise m.MeasureError(f"{len(changes)} toggles on one ramp, expected one inside +-4 mV")
+        k = changes[0]
+        toggles.append((part_in[k - 1] + part_in[k]) / 2)
+    if flags[0] != 1 or flags[79] != 0:
+        raise m.MeasureError("outp is not high below the threshold and low above it")
+    # supply over whole latch cycles, the diode's own rail apart
+    start, stop = edges[0] - 0.5e-6, edges[-1] - 0.5e-6
+    current = -m.window_mean(t, tab["i(vsw)"], start, stop)
+    return {
+        "offset_mv": (toggles[0] + toggles[1]) / 2 * 1e3,
+        "lag_mv": (toggles[0] - toggles[1]) / 2 * 1e3,
+        "decide_ns": max(times) * 1e9,
+        "current_ua": current * 1e6,
+    }
+
+
+def ibias(d):
+    """The current reference alone from cold: a unit's current (the mean of three pbias units)
+    to within 2% of its value at 100 us, timed from on, and the block's own supply current."""
+    tab = _tab(d, "ibias.dat", ["v(on_h)", "v(pbias)", "i(vsw)", "i(edrain)"])
+    t = tab["time"]
+    on = m.crossings(t, tab["v(on_h)"], 0.5 * max(tab["v(on_h)"]), "rise")
+    if len(on) != 1:
+        raise m.MeasureError("expected one rise of on_h")
+    t_end = t[-1]
+    unit = [x / 3 for x in tab["i(edrain)"]]
+    final = m.value_at(t, unit, t_end)
+    if final <= 0:
+        raise m.MeasureError("no unit current")
+    return {
+        "start_us": m.settling_time(t, unit, on[0], t_end, 0.02 * final, hold=50e-6) * 1e6,
+        "unit_na": final * 1e9,
+        "current_ua": -m.window_mean(t, tab["i(vsw)"], t_end - 10e-6, t_end) * 1e6,
+        "drift_pct": abs(m.drift(t, unit, t_end - 50e-6, t_end)) / final * 100,
+    }
+
+
 BENCHES = {"ramp": ramp, "trip": trip, "decide": decide, "startup": startup,
-           "charge": charge, "sleep": sleep, "vbat_first": vbat_first}
+           "charge": charge, "sleep": sleep, "vbat_first": vbat_first,
+           "comparator": comparator, "ibias": ibias}
 
 
 def main(argv):

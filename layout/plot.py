@@ -1,4 +1,4 @@
-"""Generates doc/layout_divider.png and doc/layout_bandgap.png from build/gds.
+"""Generates doc/layout_CELL.png for each drawn block from build/gds.
 
 Run with $PYTHON_EXE after `make gds`: `$PYTHON_EXE layout/plot.py`.
 """
@@ -26,6 +26,9 @@ def plot(cell, width):
     height = round(width * box.height() / box.width())
     view.save_image_with_options(str(ROOT / "doc" / f"layout_{cell}.png"), width, height, 0, 0, 0, box, False)
 
+
 if __name__ == "__main__":
     plot("divider", 900)
     plot("bandgap", 1400)
+    plot("comparator", 900)
+    plot("ibias", 1100)

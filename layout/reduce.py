@@ -12,8 +12,12 @@ dummies made each whole-circuit bench about six times slower than the schematic.
   its capacitance while the matrix loses a thousand entries
 - dummies (a device with every terminal on one net) are dropped, as LVS drops them
 - MOS fingers in parallel (same nets, model and length) are joined into one device of their
-  summed width, junction areas and perimeters, as LVS joins them
+  summed width, junction areas and perimeters, as LVS joins them, unless the schematic itself
+  has as many units on those nets: then they stay units, each with its own mismatch draw and
+  its own narrow-width effects, as simulated on the schematic
 - npn13G2 units get the schematic's selft=0 back, which the extraction does not carry
+- a MOS device that has exactly one twin in the schematic (the same nets, model, width and
+  length) takes the twin's name, so that benches probe it by the schematic's name
 """
 
 import re
@@ -80,8 +84,14 @@ def is_dummy(words):
     return len(set(nets)) == 1
 
 
-def join_fingers(others):
+def join_fingers(others, units_drawn):
     groups, order = {}, []
+    count = defaultdict(int)
+    for words in others:
+        nets = [w for w in words[1:] if "=" not in w]
+        if nets[-1].lower().startswith("sg13_") and len(nets) == 5:
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            count[unit_key(nets, params)] += 1
     for words in others:
         nets = [w for w in words[1:] if "=" not in w]
         model = nets[-1].lower()
@@ -89,6 +99,9 @@ def join_fingers(others):
             order.append(words)
             continue
         params = dict(w.split("=", 1) for w in words if "=" in w)
+        if units_drawn.get(unit_key(nets, params)) == count[unit_key(nets, params)]:
+            order.append(words)
+            continue
         d, g, s, b = nets[:4]
         key = (min(d, s), max(d, s), g, b, model, params["l"], params.get("pre_layout", ""))
         if key not in groups:
@@ -112,6 +125,52 @@ def join_fingers(others):
                            f"ad={sums['a', d] * 1e12:.6g}p", f"pd={sums['p', d] * 1e6:.6g}u",
                            f"as={sums['a', s] * 1e12:.6g}p" if s != d else "as=0p",
                            f"ps={sums['p', s] * 1e6:.6g}u" if s != d else "ps=0u"])
+    return out
+
+
+def unit_key(nets, params):
+    d, g, s, b = nets[:4]
+    return (frozenset((d, s)), g, b, nets[4].lower(), round(value(params["w"]) * 1e9), round(value(params["l"]) * 1e9))
+
+
+def mos_key(nets, model, params):
+    d, g, s, b = nets[:4]
+    return (frozenset((d, s)), g, b, model.lower(), round(value(params["w"]) * 1e9), round(value(params["l"]) * 1e9))
+
+
+def schematic_twins(name):
+    """{key: instance} of the schematic's MOS devices whose key no other device shares, and
+    the number of devices of each key."""
+    path = ROOT / "circuits" / f"{name}.spice"
+    count, names = defaultdict(int), {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        if len(nets) != 5 or not nets[-1].lower().startswith("sg13_"):
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        key = mos_key(nets, nets[-1], params)
+        count[key] += 1
+        names[key] = words[0]
+    return {key: names[key] for key, n in count.items() if n == 1}, dict(count)
+
+
+def name_twins(lines, twins):
+    out, taken = [], set()
+    for words in lines:
+        nets = [w for w in words[1:] if "=" not in w]
+        if len(nets) == 5 and nets[-1].lower().startswith("sg13_"):
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            twin = twins.get(mos_key(nets, nets[-1], params))
+            if twin and twin not in taken:
+                taken.add(twin)
+                words = [twin] + words[1:]
+        out.append(words)
+    names = [words[0].lower() for words in out]
+    if len(set(names)) != len(names):
+        raise ReduceError("two devices with one name after naming the schematic's twins")
     return out
 
 
@@ -187,7 +246,8 @@ def reduce(name, src, dst):
             place = (total - JOINT / 2) / length
             share[nets[k + 1]] = ((nets[0], 1 - place), (nets[-1], place))
 
-    for words in join_fingers(others):
+    twins, units_drawn = schematic_twins(name)
+    for words in name_twins(join_fingers(others, units_drawn), twins):
         if words[-1].lower() == "npn13g2" or any(w.lower() == "npn13g2" for w in words):
             if not any(w.lower().startswith("selft=") for w in words):
                 words = words + ["selft=0"]

@@ -171,6 +171,17 @@ of 20d7309 to the printed digit. trip 29.0, decide 21.2 and model 10.2 CPU-minut
 work read about a quarter faster than an hour and a half before, on the same machine, so the
 runs above are compared bench by bench and not by their totals alone.
 
+## CI's runs of 4891f69 and a5fd3ca
+
+4891f69 changed post.py alone (a falling toggle counts up to 14 mV above the prediction): 15 min
+25 s and 101.6 CPU-minutes, both configurations SIGNOFF PASS, every figure of kosdip equal to the
+run of 20d7309. a5fd3ca times the second hold period's first latch edge 66 us after its first
+rising clock edge (it was 67): 18 min 18 s and 121.8 CPU-minutes on a fresh clone without the
+shared folder beside it (the lock step N/A), both SIGNOFF PASS, no rerun. Every figure equals
+4891f69's but the hysteresis, which moved by up to 0.3 mV (tt 77.25 to 79.18, slow_cold 77.99 to
+80.00, fast_hot 77.12 to 79.25 mV). f25673e and 4891f69 ran the very simulations of 20d7309 and
+a5fd3ca nearly the same ones, so most of the spread from 90.9 to 121.8 is the machine's.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of
