@@ -6,9 +6,7 @@ Run with $PYTHON_EXE (a Python with the klayout module) and TMPDIR on a folder o
 
 import re
 import sys
-from collections import Counter
-from functools import reduce
-from math import gcd
+from collections import Counter, deque
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -60,30 +58,28 @@ def nmos_standing(sheet, values, nets, x, y, pins):
 # unit plans
 
 def mirror_plan(devices, names, bulk):
-    """The mirror row: [(values, nets)], its devices split into units of one width and
-    interleaved, a dummy at each end, and any device of another length beyond the right dummy."""
+    """The mirror row: [(values, nets)], one finger a device, the widest at the centre and the
+    rest alternating outwards, a dummy at each end, and any device of another length beyond the
+    right dummy."""
     weights = Counter()
     for name in names:
         weights[devices[name][2]["l"]] += devices[name][2]["w"]
     length = weights.most_common(1)[0][0]
     matched = [name for name in names if devices[name][2]["l"] == length]
-    unit = reduce(gcd, (round(devices[name][2]["w"] * 1000) for name in matched)) / 1000
-    counts = {name: round(devices[name][2]["w"] / unit) for name in matched}
 
-    # half of each device either side of the centre, odd units at the centre
-    halves = {name: count // 2 for name, count in counts.items()}
-    side = []
-    while any(halves.values()):
-        for name in matched:
-            if halves[name]:
-                side.append(name)
-                halves[name] -= 1
-    centre = [name for name in matched if counts[name] % 2]
-    order = side + centre + side[::-1]
+    # draw each device whole, never as narrower units: narrow-width effects give a 2u finger
+    # another current density than the consumers' single 4u devices
+    order = deque()
+    for n, name in enumerate(sorted(matched, key=lambda name: -devices[name][2]["w"])):
+        if n % 2:
+            order.append(name)
+        else:
+            order.appendleft(name)
 
-    values = {"w": unit, "l": length}
-    dummy = (values, (bulk,) * 3)
-    plan = [dummy] + [(values, devices[name][0]) for name in order] + [dummy]
+    # dummies as wide as the widest device, so a narrow one at the ends sees the same both sides
+    widest = max(devices[name][2]["w"] for name in matched)
+    dummy = ({"w": widest, "l": length}, (bulk,) * 3)
+    plan = [dummy] + [(devices[name][2], devices[name][0]) for name in order] + [dummy]
     plan += [(devices[name][2], devices[name][0]) for name in names if name not in matched]
     return plan
 
