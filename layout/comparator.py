@@ -4,11 +4,12 @@ Run with $PYTHON_EXE (a Python with the klayout module) and TMPDIR set to a fold
 """
 
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from core import NWELL, OUT, ROOT, TGO, Sheet, assign_tracks, gate_contact, read_subckt, ring, tap_pin  # noqa: E402
+from core import NWELL, OUT, ROOT, TGO, Sheet, gate_contact, read_subckt, ring, tap_pin  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -154,16 +155,20 @@ def input_pair(sheet, devices, bottom, pins, drops):
     count = len(PATTERN[0])
     tallest = max(values["w"] for _, values in unit.values())
     gates = [a_nodes[1], b_nodes[1]]
-    nets = [tail, a_nodes[0], b_nodes[0]]
+    nets = [a_nodes[0], tail, b_nodes[0]]
 
     # rows: the lower one gated from below, the upper one from above
     y0 = bottom + 1.3 + 0.65
     y1 = y0 + tallest + 1.3 + tallest
     lines, tracks = {}, {}
     for r, pattern in enumerate(PATTERN):
+        # the upper row takes its lines and tracks in reverse order, so that half a turn maps the
+        # pair onto itself with ap for an and inp for inn, and both outputs see the same neighbours
+        order = 1 if r == 0 else -1
         lines[r] = {net: (y0 - 0.45 - 0.8 * (i + 1) if r == 0 else y1 + 0.45 + 0.8 * (i + 1))
-                    for i, net in enumerate(gates)}
-        tracks[r] = {net: (y0 + 0.8 * (i + 1) if r == 0 else y1 - 0.8 * (i + 1)) for i, net in enumerate(nets)}
+                    for i, net in enumerate(gates[::order])}
+        tracks[r] = {net: (y0 + 0.8 * (i + 1) if r == 0 else y1 - 0.8 * (i + 1))
+                     for i, net in enumerate(nets[::order])}
         for k, letter in enumerate(pattern):
             nodes, values = unit[letter]
             x = (k - (count - 1) / 2) * pitch - span_of(values) / 2
@@ -195,16 +200,18 @@ def input_pair(sheet, devices, bottom, pins, drops):
     top = y1 + 0.65 + 1.3
     well(sheet, -tie - 2.0, bottom, tie + 2.0, top)
 
-    # down from the gaps between units, tail in the middle
-    order = [gates[0], nets[1], tail, nets[2], gates[-1]]
+    # down from the gaps between units, tail in the middle; twins reach equally high
+    order = [gates[0], nets[0], tail, nets[2], gates[1]]
+    points = {net: [y for r in (0, 1) for y in (tracks[r].get(net), lines[r].get(net)) if y is not None]
+              for net in order}
     for k, net in enumerate(order):
         x = (k - (len(order) - 1) / 2) * pitch
-        points = [y for r in (0, 1) for y in (tracks[r].get(net), lines[r].get(net)) if y is not None]
-        for y in points:
+        low, high = min(points[net]), max(points[net] + points[order[-1 - k]])
+        for y in points[net]:
             sheet.via(2, x, y)
-        sheet.wire(3, x, min(points), x, max(points), 0.3)
-        pins.append((x, min(points), net, 3))
-        drops.append((3, x, min(points), max(points), net))
+        sheet.wire(3, x, low, x, high, 0.3)
+        pins.append((x, low, net, 3))
+        drops.append((3, x, low, high, net))
     return top
 
 
@@ -239,16 +246,82 @@ def loads(sheet, devices, rows, top, pins, to_ring):
     return low
 
 
-def route(sheet, pins, y0, crossing=()):
-    """Each net on its own Metal2 track above y0. A pin (x, y, net, layer) reaches its track on
-    Metal1 or Metal3 from y; with y None it is only a via there, and on layer 0 it only widens
-    the track. Returns {net: track's y}."""
-    index, _, _ = assign_tracks([(x, y, net) for x, y, net, _ in pins], set())
+def twins_of(devices, pairs):
+    """{net: its mirror image} from the nets in which each pair's devices differ."""
+    twins = {}
+    for first, second in pairs:
+        if first == TIE:
+            continue
+        for a, b in zip(devices[first][0], devices[second][0]):
+            if a != b:
+                twins[a], twins[b] = b, a
+    return twins
+
+
+def mirror_tracks(pins, twins, first=(), guard=None):
+    """Tracks of a bus that is its own mirror image about x = 0 once each net is swapped for its
+    twin. A net without a twin spans as far left as right; twins with their pins on opposite
+    halves share a track, each on its own half; twins with pins on both halves take a track each,
+    next to each other at the top, between guard's track and a second one of guard above them.
+    The nets in first start at track 0. Returns {net: track}, {net: (left end, right end)}, the
+    count of tracks and the second guard's track or None."""
+    reach = defaultdict(list)
+    for x, _, net, _ in pins:
+        reach[net].append(x)
+    spans, units, apart = {}, [], []
+    for net in sorted(reach, key=lambda net: min(reach[net])):
+        if net in spans:
+            continue
+        twin = twins.get(net)
+        if twin in reach:
+            xs = reach[net] + [-x for x in reach[twin]]
+            left, right = min(xs), max(xs)
+            spans[net], spans[twin] = (left, right), (-right, -left)
+            if right < 0 or left > 0:
+                units.append([net, twin])
+            else:
+                apart += [[net], [twin]]
+            continue
+        left, right = min(reach[net]), max(reach[net])
+        if left < 0 < right:
+            left, right = -max(-left, right), max(-left, right)
+        spans[net] = (left, right)
+        units.append([net])
+
+    tracks, index = [], {}
+    units.sort(key=lambda unit: (not any(net in first for net in unit), guard in unit))
+    for unit in units:
+        k = len(tracks) if guard in unit else next(
+            (k for k, used in enumerate(tracks)
+             if all(spans[net][1] + 0.5 < a or spans[net][0] - 0.5 > b for net in unit for a, b in used)),
+            len(tracks))
+        if k == len(tracks):
+            tracks.append([])
+        tracks[k] += [(spans[net][0] - 0.5, spans[net][1] + 0.5) for net in unit]
+        index.update({net: k for net in unit})
+    for unit in apart:
+        index[unit[0]] = len(tracks)
+        tracks.append([])
+    second = len(tracks) if apart and guard in index else None
+    return index, spans, len(tracks) + (second is not None), second
+
+
+def route(sheet, pins, y0, twins, first=(), guard=None, crossing=()):
+    """Each net on a Metal2 track above y0, the bus drawn by mirror_tracks. A pin (x, y, net,
+    layer) reaches its track on Metal1 or Metal3 from y; with y None it is only a via there, and
+    on layer 0 it only widens the track; guard's pins with y None are vias on both its tracks.
+    Returns {net: track's y}."""
+    index, spans, _, second = mirror_tracks(pins, twins, first, guard)
     placed = {net: y0 + 0.6 + k * PITCH for net, k in index.items()}
     risers = list(crossing)
     for net, y in placed.items():
-        xs = [x for x, _, n, _ in pins if n == net]
-        sheet.wire(2, min(xs), y, max(xs), y, 0.4)
+        sheet.wire(2, spans[net][0], y, spans[net][1], y, 0.4)
+    if second is not None:
+        y = y0 + 0.6 + second * PITCH
+        sheet.wire(2, spans[guard][0], y, spans[guard][1], y, 0.4)
+        for x, top, net, layer in pins:
+            if net == guard and layer == 1 and top is None:
+                sheet.via(1, x, y)
     for x, y, net, layer in pins:
         track = placed[net]
         if layer and y is not None:
@@ -263,9 +336,30 @@ def route(sheet, pins, y0, crossing=()):
     return placed
 
 
-def tracks_height(pins):
-    _, _, count = assign_tracks([(x, y, net) for x, y, net, _ in pins], set())
+def tracks_height(pins, twins, first=(), guard=None):
+    _, _, count, _ = mirror_tracks(pins, twins, first, guard)
     return 0.6 + (count - 1) * PITCH + 0.6
+
+
+def load_bus(sheet, pins, y0, outputs, ends):
+    """The loads' bus above y0: each of the two outputs on a track of its own, mirror images in
+    x, between two shields on vss that run out to the ring at ends. Pins as for route. Returns
+    {net: track's y}."""
+    placed = {net: y0 + 0.6 + (k + 1) * PITCH for k, net in enumerate(outputs)}
+    first, second = outputs
+    xs = [x for x, _, net, _ in pins if net == first] + [-x for x, _, net, _ in pins if net == second]
+    spans = {first: (min(xs), max(xs)), second: (-max(xs), -min(xs))}
+    for net, y in placed.items():
+        sheet.wire(2, spans[net][0], y, spans[net][1], y, 0.4)
+    for y in (y0 + 0.6, y0 + 0.6 + 3 * PITCH):
+        sheet.wire(2, ends[0], y, ends[1], y, 0.4)
+        for x in ends:
+            sheet.via(1, x, y)
+    for x, y, net, layer in pins:
+        if y is not None:
+            sheet.wire(layer, x, y, x, placed[net], 0.3)
+        sheet.via(1 if layer == 1 else 2, x, placed[net])
+    return placed
 
 
 def draw_comparator():
@@ -274,27 +368,37 @@ def draw_comparator():
     high_pins, low_pins, load_pins, drops, to_ring = [], [], [], [], []
     vdd = devices["XT1"][0][3]
     vss = devices["XLT"][0][3]
+    ap, an = devices["XP1"][0][0], devices["XP2"][0][0]
+    # the output clamps next to the latch's input pair keep ap and an short
+    nmos_pairs = [("XL1", "XL2"), ("XOFF_ap", "XOFF_an"), ("XL3", "XL4"), ("XON1", "XON2"),
+                  ("XOFF_x", "XOFF_y"), ("XOFF_outp", "XOFF_outn")]
+    # the tail sources are far from the row's ends: ties beside them too, for LU.a
+    pmos_pairs = [("XT1", "XT2"), (TIE, TIE), ("XL5", "XL6"), ("XR3", "XR4"), ("XR1", "XR2"),
+                  ("XOP1", "XOP2"), (TIE, TIE)]
+    load_pairs = [("XD1", "XD2"), ("XX1", "XX2")]
+    twins = twins_of(devices, nmos_pairs + pmos_pairs + load_pairs + [("XP1", "XP2")])
 
     # nmos row below the main bus: the latch, the output pull-downs and the clamps
-    row = slots(devices, "XLT", [("XL1", "XL2"), ("XL3", "XL4"), ("XON1", "XON2"), ("XOFF_x", "XOFF_y"),
-                                 ("XOFF_outp", "XOFF_outn"), ("XOFF_ap", "XOFF_an")], ["XOFF_tail"])
+    row = slots(devices, "XLT", nmos_pairs, ["XOFF_tail"])
     row_bottom = nmos_row(sheet, devices, row, -0.5, low_pins)
+    # the latch's tail device on the axis has its gate riser on the left only; a second riser of
+    # latch_h on the right gives p and q the same neighbour
+    clock = devices["XLT"][0][1]
+    low_pins.append((-next(x for x, _, net, _ in low_pins if net == clock), -0.5, clock, 1))
     left = min(x - RISER - 0.15 for _, x, _ in row)
     right = max(x + body(devices, name) for name, x, _ in row) + RISER + 0.15
     sheet.shape(TGO, left - 0.6, row_bottom - 0.6, right + 0.6, -0.5 + 0.6)
 
-    # loads below their own bus of ap and an, which joins the main one at both sides
-    load_bus = row_bottom - 1.4 - (0.6 + PITCH + 0.6)
-    load_bottom = loads(sheet, devices, [("XD1", "XD2"), ("XX1", "XX2")], load_bus - 0.5, load_pins, to_ring)
+    # loads below their own bus of ap and an
+    bus_bottom = row_bottom - 1.4 - (0.6 + 3 * PITCH + 0.6)
+    load_bottom = loads(sheet, devices, load_pairs, bus_bottom - 0.5, load_pins, to_ring)
     load_box = sheet.top.dbbox()
-    sheet.shape(TGO, load_box.left - 0.6, load_bottom - 0.6, load_box.right + 0.6, load_bus - 0.5 + 0.6)
+    sheet.shape(TGO, load_box.left - 0.6, load_bottom - 0.6, load_box.right + 0.6, bus_bottom - 0.5 + 0.6)
 
     # pmos row and the input pair, drawn apart and hung above the bus once its height is known
     upper = sheet.layout.create_cell("comparator_upper")
     sheet.cell = upper
-    # the tail sources are far from the row's ends: ties beside them too, for LU.a
-    row = slots(devices, None, [("XT1", "XT2"), (TIE, TIE), ("XL5", "XL6"), ("XR3", "XR4"), ("XR1", "XR2"),
-                                ("XOP1", "XOP2"), (TIE, TIE)])
+    row = slots(devices, None, pmos_pairs)
     row_top = pmos_row(sheet, devices, row, 0.0, vdd, high_pins)
     low_x = min(x for _, x, _ in row)
     high_x = max(x + body(devices, name) for name, x, _ in row)
@@ -302,26 +406,28 @@ def draw_comparator():
     input_pair(sheet, devices, row_top + 1.3 + WELL_SPACE, high_pins, drops)
     sheet.cell = sheet.top
 
-    # sides: the load bus's links, then the ring
+    # ap and an go on down from the pair's drops to the loads' bus, across the nmos row
     box = upper.dbbox() + sheet.top.dbbox()
-    side_left, side_right = box.left - 1.0, box.right + 1.0
+    side_left = box.left - 1.0
     ring_left, ring_right = box.left - 2.0, box.right + 2.0
-    ap, an = devices["XP1"][0][0], devices["XP2"][0][0]
-    load_pins += [(side_left, None, ap, 3), (side_right, None, an, 3)]
-    load_tracks = route(sheet, load_pins, load_bus)
-    low_pins += [(side_left, load_tracks[ap], ap, 3), (side_right, load_tracks[an], an, 3)]
+    links = [(x, None, net, 3) for _, x, _, _, net in drops if net in (ap, an)]
+    load_tracks = load_bus(sheet, load_pins + links, bus_bottom, [ap, an], (ring_left - 0.5, ring_right + 0.5))
+    low_pins += links
     low_pins += [(ring_left - 0.5, None, vss, 1), (ring_right + 0.5, None, vss, 1)]
     # a port with no device still gets a piece of track to carry its label
     for net in ports("comparator"):
         if not any(net in nodes for nodes, _, _ in devices.values()):
             low_pins += [(side_left - 0.3, None, net, 0), (side_left + 0.7, None, net, 0)]
 
-    # the main bus, with the upper part above it
-    shift = tracks_height(low_pins + high_pins) + 0.8 - min(y for _, y, _, _ in high_pins)
+    # the main bus, ap and an lowest, x and y on top between two tracks of vss
+    outputs = (ap, an)
+    shift = tracks_height(low_pins + high_pins, twins, outputs, vss) + 0.8 - min(y for _, y, _, _ in high_pins)
     sheet.top.insert(db.DCellInstArray(upper.cell_index(), db.DTrans(0, shift)))
     high_pins = [(x, y + shift, net, layer) for x, y, net, layer in high_pins]
     drops = [(layer, x, low + shift, high + shift, net) for layer, x, low, high, net in drops]
-    tracks = route(sheet, low_pins + high_pins, 0.0, drops)
+    tracks = route(sheet, low_pins + high_pins, 0.0, twins, outputs, vss, drops)
+    for x, _, net, _ in links:
+        sheet.wire(3, x, load_tracks[net], x, tracks[net], 0.3)
     pins = low_pins + high_pins
     for net, y in tracks.items():
         if net in ports("comparator"):
