@@ -41,7 +41,8 @@ the rising trip at the untrimmed code; five binary groups of 1 to 16 units at it
 shorted by a thick-oxide switch from the 1.2 V trim pins, set the one-time trim (see Trim). The comparator is a PMOS-input preamplifier with a gain of about 27 into a
 StrongARM latch whose outputs are both low in reset. Three level shifters raise on, sel and
 latch to the cell domain, and ls_down writes the decision into the 1.2 V flag latch while cap
-is high. The bandgap and the divider are drawn in common-centroid form (see Layout).
+is high. The bandgap, the divider, the comparator and the current reference are drawn, their
+matched devices in common-centroid or mirrored form (see Layout).
 
 Pins
 ----
@@ -185,12 +186,16 @@ Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone
 PASS on both). Every bench but the trim bench runs with the trim pins low, at the untrimmed
 code. Sources are named as follows.
 
-- Extracted core: the whole circuit in ngspice, with the bandgap and the divider taken from
-  their drawn layout (capacitance extracted, rhigh units joined by ``layout/reduce.py``) and the
-  other blocks as schematics with estimated wire loads. The sequencer runs in d_cosim.
+- Extracted circuit: the whole circuit in ngspice, with the bandgap, the divider, the
+  comparator and the current reference taken from their drawn layouts (capacitance extracted,
+  reduced by ``layout/reduce.py``) and the level shifters, vswitch and the trim inverter as
+  schematics, with estimated wire loads on the nets between blocks. The sequencer runs in
+  d_cosim.
 - Core alone: the drawn bandgap and divider on signoff's own extraction, without the other
   blocks.
-- Model: the error model of ``model/``, from inputs measured on the extracted core.
+- Block alone: the drawn comparator or current reference on signoff's own extraction, with
+  pbias from a bench current (comparator) or three pbias units as the load (ibias).
+- Model: the error model of ``model/``, from inputs measured on the extracted circuit.
 
 A row with seeds gives the range of its seeded runs. Where the nominal run is shown separately
 it is called nominal.
@@ -321,17 +326,17 @@ it is called nominal.
 
 .. figure:: trip.png
 
-   Falling and rising trips at every corner, five seeds each (trip bench, extracted core). Drawn by ``doc/plots.py`` from the CI run above.
+   Falling and rising trips at every corner, five seeds each (trip bench, extracted circuit). Drawn by ``doc/plots.py`` from the CI run above.
 
 .. figure:: startup.png
 
    vref and the reference current from every node discharged, nominal run at each corner
-   (startup bench, extracted core). The dashed line is the first latch edge at settle 64. Drawn
+   (startup bench, extracted circuit). The dashed line is the first latch edge at settle 64. Drawn
    by ``doc/plots.py`` from the CI run above.
 
 .. figure:: sleep.png
 
-   Cell current after a sample at fast_hot, three seeds (sleep bench, extracted core). The sleep
+   Cell current after a sample at fast_hot, three seeds (sleep bench, extracted circuit). The sleep
    figure is the mean over the shaded window, checked against the next 100 us. Drawn by
    ``doc/plots.py`` from the CI run above.
 
@@ -586,13 +591,62 @@ Layout
 
    The bandgap, drawn by ``layout/core.py`` and plotted by ``layout/plot.py``.
 
-Both cells pass the kit's KLayout DRC deck and match their schematics in LVS (netgen) in the
-CI run above: the bandgap with 155 devices and 8 ports, the divider with 63 devices and 13
-ports. The bandgap covers 135,157 um^2 and the divider 32,367 um^2. Q1's four npn13G2 units sit at the
+.. figure:: layout_comparator.png
+
+   The comparator, drawn by ``layout/comparator.py`` and plotted by ``layout/plot.py``: the
+   input pair at the top in its own well, the PMOS row and the bus, the NMOS latch row, and the
+   long loads at the bottom.
+
+.. figure:: layout_ibias.png
+
+   The current reference, drawn by ``layout/ibias.py`` and plotted by ``layout/plot.py``: the
+   mirror row at the top, M4's sixteen units about M3 along the bottom.
+
+Each script takes every size from the block's schematic. Q1's four npn13G2 units sit at the
 centre of the 96 Q2 units inside a ring of 44 dummies. In the divider the 1-unit trim group sits at the middle of the centre
 column with the tap segment around it; each other trim group is split in halves between two
 columns mirrored through the centre, which the segment below tap B fills out; that segment's
 whole columns are spread in mirrored pairs, and the segment above tap A takes the other columns.
+The comparator's input devices are four units each in two rows (DABBAD over DBAABD) with
+dummies on tail, and its loads, latch and resets are mirrored about one axis; ap and an are
+wired as mirror images, within 0.4% on every extracted capacitor. In ibias M3 sits at the centre
+of M4's sixteen units, and the mirror row is dummy, PH, P0, PG, PS, dummy, with P0 and PG single
+4u/8u devices like every pbias consumer.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Configuration
+     - Area (um^2)
+     - Devices matched in LVS
+     - Own rows
+   * - bandgap
+     - kosdip_core
+     - 135,157
+     - 155
+     - core_trip (with the divider)
+   * - divider
+     - kosdip_core
+     - 32,367
+     - 63
+     - core_trip, trim_dc rows
+   * - comparator
+     - kosdip_comparator
+     - 4,216
+     - 30
+     - comparator_offset, comparator_decide
+   * - ibias
+     - kosdip_ibias
+     - 5,179
+     - 22
+     - ibias_start, ibias_current
+
+Every drawn block passes the kit's KLayout DRC deck and matches its schematic in LVS (netgen)
+in CI. The areas are signoff's figures (``CELL.area_um2``) and include each block's substrate
+ring.
+
+@BLOCK_ROWS@
 
 Records outside CI
 ------------------
@@ -614,32 +668,32 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
        the trip, decide, model and trim benches, at e886dad; every figure within its row, the
        stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0); the
        trip and decide benches again at 20d7309, every figure within its row
-     - extracted core
+     - extracted circuit
    * - ``make sleep-sweep``
      - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
-     - extracted core
+     - extracted circuit
    * - ``make lag``
      - the trip bench's ramp lag, 1.2 mV falling and 1.1 mV rising at tt (f633609)
-     - extracted core
+     - extracted circuit
    * - ``make model-records``
      - a year of hourly samples at each corner, and the wrong-decision curve
-     - model, extracted core
+     - model, extracted circuit
    * - ``make model-draws``
      - the model bench's mismatch draws beside the trip bench's, vref within 0.12 uV in nine
        runs (5975260)
-     - extracted core
+     - extracted circuit
    * - ``make trip-seeds``
      - the untrimmed falling trip over 30 seeds at tt, 1.5649 to 1.6325 V, sigma 17.7 mV, every
        seed through without a rerun (20d7309)
-     - extracted core
+     - extracted circuit
    * - ``make trim-check``
      - trim_trip and trim_trip_half at three corners, three seeds each (last run at 643a509;
        the same runs were in CI's run of 702b9b0)
-     - extracted core
+     - extracted circuit
    * - ``make trim-seeds``
      - the trimmed falling trip over 30 seeds at tt, 1.59625 to 1.60375 V (e886dad, and the same
        codes and trips at 20d7309)
-     - extracted core
+     - extracted circuit
 
 Open items
 ----------

@@ -3,7 +3,7 @@ Design review
 
 Each finding of the plan's reviews is listed with the case that broke the plan, its severity,
 the fix (or the reason there is none) and the run that covers it. CI is ``.ci/run`` on a clean
-clone, which runs ``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``.
+clone, which runs ``signoff run`` on every configuration in ``signoff/``.
 A finding whose run is not yet in CI is open, and its row stands in ``signoff/pending``.
 
 .. list-table::
@@ -234,8 +234,13 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
    * - DR-25
      - A schematic fault stops reaching the simulation once its block is drawn.
      - High
-     - Planned with the comparator's and ibias's layouts (architecture, stage 6).
-     - Open: no further block is drawn yet.
+     - layout/comparator.py and layout/ibias.py take every size from the schematic, as
+       layout/core.py does, and both schematic faults have the build step ``make reduced``, so
+       the planted copy draws, extracts and reduces the block again before its row runs.
+     - Faults comparator_pair_width (XP2 drawn 18 um wide, row model_offset_tt on the extracted
+       circuit) and startup_sensor (XPS drawn at l 2u, row startup_iref_slow) caught in CI with
+       both blocks drawn; the comparator's layout fault (one XP1 unit's source on an) fails LVS
+       in signoff/kosdip_comparator.toml.
    * - DR-26
      - A settle count of 40 decides before the reference has settled at slow_cold.
      - High

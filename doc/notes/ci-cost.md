@@ -182,6 +182,35 @@ shared folder beside it (the lock step N/A), both SIGNOFF PASS, no rerun. Every 
 80.00, fast_hot 77.12 to 79.25 mV). f25673e and 4891f69 ran the very simulations of 20d7309 and
 a5fd3ca nearly the same ones, so most of the spread from 90.9 to 121.8 is the machine's.
 
+## The comparator and ibias drawn
+
+Each whole-circuit bench of CI at tt without mismatch (`signoff sim signoff/kosdip.toml ramp trip
+decide startup stab charge sleep model vbat_first --corner tt --samples 0 -j 3`), wall seconds a
+run (each run is one thread), with both blocks as schematics, with ibias drawn (at 781bf80), and
+with both drawn (at e81be9b). The first two ran side by side with a layout helper beside them
+(eight runs at once), the third with three runs at once, so the third column reads faster for
+the load alone; ngspice's own load and transient times of the trip run tell the same.
+
+| bench | schematics | ibias drawn | both drawn |
+|---|---|---|---|
+| ramp | 139 | 135 | 114 |
+| trip | 179 | 189 | 123 |
+| decide | 232 | 229 | 96 |
+| startup | 49 | 52 | 47 |
+| stab | 13 | 13 | 12 |
+| charge | 41 | 40 | 30 |
+| sleep | 81 | 93 | 59 |
+| model | 83 | 76 | 69 |
+| vbat_first | 95 | 105 | 73 |
+| total | 912 | 932 | 623 |
+
+Side by side, ibias drawn cost 2% more (within the spread of two runs of one deck). After
+layout/reduce.py the comparator and ibias are 30 and 34 MOS devices, as many as their schematics,
+with 75 and 44 capacitors, against the reduced core's 159 devices and 1,290 capacitors, so
+no reduction beyond reduce.py's was needed.
+The trip run's time points (22,212, 22,185 and 22,271) and iterations moved by under 1%. CI's
+own figure for these commits is in the run below.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of

@@ -56,6 +56,58 @@ temperature.
 | ss_bcs, ss_bcs_high | ss | 0 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | bcs |
 | ff_wcs_low, ff_wcs | ff | 70 C | 1.08 V, 1.32 V | 1.45 V, 2.8 V | wcs |
 
+### Results at fbc9006, the comparator and ibias drawn
+
+`make crossings SWEEP_JOBS=4` at commit fbc9006, nominal, with the bandgap, the divider, the
+comparator and ibias extracted and reduced, the level shifters, vswitch and the trim inverter as
+schematics, beside `make trip-seeds`.
+
+The eight crossings of the other benches gave every figure and met all 59 rows they serve:
+
+| crossing | iref (us) | vref (us) | npn VCE (V) | phase margin (deg) | vref/kA (V) | ramp toggle errors | cap to latch_h (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | 15.9 | 38.6 | 0.657 | 56.9 | 1.5997 | 0 | 514.5 |
+| ff_hot_low | 6.2 | 25.0 | 0.545 | 65.9 | 1.6030 | 0 | 515.3 |
+| tt_high_lowvdd | 7.4 | 28.6 | 0.672 | not chosen | not chosen | 0 | 515.1 |
+| tt_low_highvdd | 8.9 | 33.6 | 0.619 | 57.8 | 1.6000 | 0 | 514.0 |
+| sf | 7.5 | 29.7 | 0.658 | 57.7 | 1.5994 | 0 | 514.3 |
+| fs | 7.4 | 29.2 | 0.655 | 57.3 | 1.5995 | 0 | 514.4 |
+| ss_bcs | 15.7 | 32.0 | 0.650 | 62.1 | 1.6014 | 0 | 515.4 |
+| ff_wcs | 7.1 | 32.7 | 0.604 | 57.1 | 1.6041 | 0 | 515.1 |
+
+Against 20d7309 (the table below) the current reference settles 2.7 to 2.8 us later at the two
+slow crossings (iref 15.9 and 15.7 us against 13.1 and 13.0, limit 60 us), and 0 to 1.2 us later
+elsewhere; vref's settling moved by -0.2 to +1.2 us, vref/kA by at most 0.1 mV, the phase margin by
+at most 0.1 deg and cap's margin inside latch_h by at most 0.6 ns. iref is timed from the
+strobe, about 2.5 us before on. The drawn reference's own start-up is in ibias-startup-rail.md.
+sleep at ff_wcs gave 0.069 nA; vbat_first at ff_hot_low, tt_high_lowvdd and tt_low_highvdd no
+on_h pulse, the flag at most 65 uV, at most 0.038 nA once vdd is up and 0.047 nA before it.
+
+Every one of the 48 hold-mode runs gave its figures and met every row it serves. The model run
+at ss_bcs_high stopped at 117.532 us at the Q2 unit x264 and was run again from t = 0 at reltol
+5e-5 (reruns = 1); no other run stopped.
+
+| crossing | trip fall (V) | rise (V) | hysteresis (mV) | decide errors | decide flag (us) | model less transistors (mV) | offset (mV) | trim s | trimmed fall (V) | reruns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_low | 1.59987 | 1.67835 | 78.48 | 0 | 67.98 | 1.46 | -0.497 | 0 | 1.60000 | 0 |
+| sf_cold_high | 1.59994 | 1.67842 | 78.48 | 0 | 67.98 | 1.49 | -0.487 | 0 | 1.59995 | 0 |
+| sf_hot_low | 1.60321 | 1.68213 | 78.91 | 0 | 67.98 | 2.96 | -0.341 | 0 | 1.60333 | 0 |
+| sf_hot_high | 1.60327 | 1.68220 | 78.92 | 0 | 67.98 | 3.04 | -0.315 | 0 | 1.60332 | 0 |
+| fs_cold_low | 1.60004 | 1.67856 | 78.52 | 0 | 67.98 | 1.13 | -0.599 | 0 | 1.60023 | 0 |
+| fs_cold_high | 1.60009 | 1.67862 | 78.53 | 0 | 67.98 | 1.25 | -0.563 | 0 | 1.60018 | 0 |
+| fs_hot_low | 1.60342 | 1.68198 | 78.55 | 0 | 67.98 | 1.63 | -0.445 | 0 | 1.60361 | 0 |
+| fs_hot_high | 1.60346 | 1.68203 | 78.56 | 0 | 67.98 | 1.70 | -0.422 | 0 | 1.60358 | 0 |
+| ss_bcs | 1.59993 | 1.67834 | 78.40 | 0 | 67.98 | 1.56 | -0.467 | 0 | 1.59980 | 0 |
+| ss_bcs_high | 1.60002 | 1.67844 | 78.42 | 0 | 67.98 | 1.78 | -0.398 | 0 | 1.60025 | 1 |
+| ff_wcs_low | 1.60329 | 1.68190 | 78.60 | 0 | 67.98 | 2.39 | -0.178 | 0 | 1.60330 | 0 |
+| ff_wcs | 1.60332 | 1.68193 | 78.61 | 0 | 67.98 | 3.46 | -0.050 | 0 | 1.60328 | 0 |
+
+Against 20d7309 the falling trips moved by -0.50 to 0 mV (at most one 0.5 mV step of the window)
+and the hysteresis by -0.27 to +0.76 mV; every decide run gave 0 wrong flags and 67.98 us. Every
+trim run found code 0 as at e886dad, and the trimmed trip moved by -0.15 to -0.06 mV. The model's offset in place now reads -0.60 to -0.05
+mV (+0.06 to +0.16 at e886dad) and its trip lies 1.1 to 3.5 mV above the transistors' (2.8 to
+3.1 before), while the transistors' trips stayed put (model-offset-drawn-comparator.md).
+
 ### Results at e886dad
 
 `make crossings SWEEP_JOBS=4` at commit e886dad, nominal, bandgap and divider extracted and

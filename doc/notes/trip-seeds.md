@@ -1,8 +1,42 @@
 # Trip records: the untrimmed falling trip over 30 seeds at tt
 
 The trip bench (hold-mode windows, 0.5 mV a decision near each trip) on the whole circuit with
-the core extracted, the trim pins low (the untrimmed code), outside CI. Command: `signoff sim
+its drawn blocks extracted, the trim pins low (the untrimmed code), outside CI. Command: `signoff sim
 signoff/kosdip.toml trip --corner tt --samples 30`, the recipe of `make trip-seeds`.
+
+## Run at fbc9006, the comparator and ibias drawn
+
+The command of `make trip-seeds` at commit fbc9006, with the bandgap, the divider, the comparator
+and ibias all extracted, four at a time beside four runs of `make crossings` (run directly, since
+two make targets rebuilding build/reduced at once collided). Every seed gave a figure without a
+rerun.
+
+- Falling trip 1.55482 to 1.63536 V, mean 1.5952 V, sigma 22.0 mV; every seed inside trip_fall
+  and its +-50 mV stretch, the lowest (seed 11) 4.8 mV inside it.
+- The seeds draw other values than before: the extracted comparator and ibias place their
+  devices in another order, and the bandgap's two sense copies XMS1 and XMS2 now stay two devices
+  as in the schematic, so each seed's draws moved and the runs are not compared seed by seed. The
+  mean is that of 20d7309 (1.5950 V); the sigma of 30 draws has a standard error of about 13%,
+  and the earlier records below gave 17.7 to 23.1 mV.
+- Hysteresis 76.1 to 80.7 mV. First hold decision 67.488 us after hold rose.
+- Falling trip less its prediction: -8.18 to +4.57 mV.
+- ngspice's own count: 17,094 to 28,431 accepted time points a run, 22,754 on average.
+
+| seed | fall (V) | seed | fall (V) | seed | fall (V) |
+|---|---|---|---|---|---|
+| 1 | 1.62901 | 11 | 1.55482 | 21 | 1.58495 |
+| 2 | 1.61840 | 12 | 1.61432 | 22 | 1.60695 |
+| 3 | 1.61691 | 13 | 1.57279 | 23 | 1.58114 |
+| 4 | 1.58170 | 14 | 1.62550 | 24 | 1.61640 |
+| 5 | 1.60584 | 15 | 1.62554 | 25 | 1.59968 |
+| 6 | 1.57962 | 16 | 1.57378 | 26 | 1.57856 |
+| 7 | 1.58059 | 17 | 1.60964 | 27 | 1.59202 |
+| 8 | 1.60508 | 18 | 1.58994 | 28 | 1.56926 |
+| 9 | 1.63536 | 19 | 1.57089 | 29 | 1.59521 |
+| 10 | 1.60702 | 20 | 1.57858 | 30 | 1.55655 |
+
+The trim bench was not run on these seeds (make trim-seeds); its record is of the core alone
+extracted (trim-seeds.md).
 
 ## Run at 20d7309
 
