@@ -8,7 +8,8 @@ trip of 1.60 V with hysteresis, and the flag is stored in a 1.2 V latch that hol
 sleep. Between samples the monitor draws well under 1 nA from the cell.
 
 Every block is a transistor-level subcircuit, and the sequencer runs inside ngspice. The
-bandgap and the divider are drawn, and every whole-circuit bench simulates them extracted. An
+bandgap, the divider, the comparator and the current reference are drawn, and every
+whole-circuit bench simulates them extracted. An
 error model predicts the trip from vref, the tap ratios and the comparator's clocked offset,
 measured in place, and the sequencer is judged on its own by a self-checking testbench, a reset
 test and the kit's stock OpenROAD flow. A one-time trim of the divider's ratio (trim[4:0], a
@@ -64,22 +65,44 @@ through the wrapper `rtl/kosdip_seq_cosim.v`, which has one input and one output
 macro's trim pins trim[4:0] go to `kosdip_afe` directly; every bench but the trim bench ties
 them low.
 
-## Drawn core
+## Drawn blocks
+
+Four of the seven blocks are drawn, each by a short klayout.db script that places the kit's
+PCells (`make gds`) and takes every size from the block's schematic, so a patched schematic draws
+a patched layout. Wires are straight runs that the scripts place themselves, with no router.
 
 `layout/core.py` draws the bandgap and the divider with the kit's PCells and its fixed npn13G2
-cell (`make gds`). Q1's four units sit at the centre of the 96 Q2 units inside a ring of 44
+cell. Q1's four units sit at the centre of the 96 Q2 units inside a ring of 44
 dummies. In the divider the 1-unit trim group sits at the middle of the centre
 column with the tap segment around it; each other trim group is split in halves between two
 columns mirrored through the centre, which the segment below tap B fills out; that segment's
 whole columns are spread in mirrored pairs, and the segment above tap A takes the other columns. The bandgap's R1,
-R2 and R4 units are spread across two rows with end dummies. Both cells pass the kit's KLayout
-DRC deck and match their schematics in LVS. For the whole-circuit benches the extraction is
-reduced by `layout/reduce.py` (`make reduced`): its series rhigh units are joined into
-elements, because 550 separate units made each bench six times slower. The analog
-configuration `signoff/kosdip_core.toml` judges the core on signoff's own extraction.
+R2 and R4 units are spread across two rows with end dummies.
+
+`layout/comparator.py` draws the comparator. The input pair is four units a device in two rows
+(DABBAD over DBAABD, D a dummy on tail) in a well of its own on tail; the loads, the latch and
+the resets are mirrored about one axis, and ap and an are wired as mirror images with every
+other net spanning both halves, so the clocked offset without mismatch reads 0.00 mV on the
+extraction at the three corners (doc/notes/layout-comparator-balance.md).
+`layout/ibias.py` draws the current reference: M4's sixteen units in one row with M3 at its
+centre and dummies at its ends, and the mirror as dummy, PH, P0, PG, PS, dummy, where P0 and PG
+are single 4u/8u devices, the geometry of every pbias consumer (doc/notes/layout-ibias-unit-width.md).
+
+Every drawn block passes the kit's KLayout DRC deck and matches its schematic in LVS, in its own
+analog configuration: `signoff/kosdip_core.toml` (bandgap and divider), `signoff/kosdip_comparator.toml`
+and `signoff/kosdip_ibias.toml`, each with rows on its blocks alone, judged on signoff's own
+extraction. For the whole-circuit benches each extraction is reduced by `layout/reduce.py` (`make
+reduced`): the core's series rhigh units are joined into elements, because 550 separate units
+made each bench six times slower; fingers of one schematic device are joined, the schematic's own
+units stay units, and each device takes the name of its schematic twin, so the benches probe
+it by name. The estimated wire loads in `circuits/kosdip_afe.spice` all sit on nets between
+blocks, the routes of a floorplan that is not drawn yet, so they stay; none stood for wiring
+inside a drawn block.
 
 ![divider](doc/layout_divider.png)
 ![bandgap](doc/layout_bandgap.png)
+![comparator](doc/layout_comparator.png)
+![ibias](doc/layout_ibias.png)
 
 ## Results
 
@@ -193,13 +216,16 @@ While designing, one bench at one corner:
   templates `benches/model.sp` and `benches/model_noise.sp`) and its records (`records.py`).
 - `flow/`: the sequencer through the kit's stock OpenROAD flow, the kit's fill and DRC deck, and
   the slack at each corner (`flow.py`, run by `make flow`).
-- `layout/`: the drawn core (`core.py`), its reduction for simulation (`reduce.py`) and the
-  layout plots (`plot.py`, which generates `doc/layout_*.png`).
-- `signoff/`: the locked limits (a copy, never edited), the two configurations and `pending`.
+- `layout/`: the drawn blocks (`core.py` for the bandgap and the divider, `comparator.py`,
+  `ibias.py`), their reduction for simulation (`reduce.py`) and the layout plots (`plot.py`,
+  which generates `doc/layout_*.png`).
+- `signoff/`: the locked limits (a copy, never edited), the whole circuit's configuration
+  (`kosdip.toml`), one configuration a drawn block or pair of blocks (`kosdip_core.toml`,
+  `kosdip_comparator.toml`, `kosdip_ibias.toml`) and `pending`.
 - `sweeps/`: configurations that CI does not run (crossings, vref seeds, the model's draws, the
   trim bench with its rows in `trim_bench.toml`).
-- `tests/`: tests of the measurements, the model and the flow's readers, and the planted faults
-  in `tests/faults/`.
+- `tests/`: tests of the measurements, the model, the flow's readers and the reduction, and the
+  planted faults in `tests/faults/`.
 - `doc/`: the datasheet (`datasheet.rst`, with `plots.py`, which generates its plots by `make
   plots`), the design review table (`design_review.rst`) and `doc/notes/`, one note a design
   failure or record.
