@@ -182,8 +182,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one CI run: ``.ci/run`` on a clean clone of commit
-20d7309 (``signoff run`` on ``signoff/kosdip.toml`` and ``signoff/kosdip_core.toml``, SIGNOFF
-PASS on both). Every bench but the trim bench runs with the trim pins low, at the untrimmed
+5de2377 (``signoff run`` on every configuration in ``signoff/``, SIGNOFF PASS on all four). Every bench but the trim bench runs with the trim pins low, at the untrimmed
 code. Sources are named as follows.
 
 - Extracted circuit: the whole circuit in ngspice, with the bandgap, the divider, the
@@ -213,16 +212,16 @@ it is called nominal.
      - Bench
    * - Falling trip (V)
      - hold mode, 0.5 mV a decision, 5 seeds
-     - 1.5720 to 1.6176
-     - 1.5763 to 1.6200
-     - 1.5726 to 1.6219
+     - 1.5817 to 1.6290
+     - 1.5873 to 1.6301
+     - 1.5807 to 1.6349
      - 1.5 to 1.7 (stretch 1.55 to 1.65)
      - trip
    * - Hysteresis (mV)
      - 5 seeds
-     - 77.5 to 79.3
-     - 77.8 to 79.8
-     - 76.9 to 79.0
+     - 77.8 to 79.9
+     - 78.5 to 80.9
+     - 77.6 to 80.2
      - 40 to 120
      - trip
    * - Wrong flags
@@ -241,7 +240,7 @@ it is called nominal.
      - decide
    * - Charge per sample (nC)
      - cell 2.2 V, 3 seeds
-     - 0.217 to 0.228
+     - 0.215 to 0.237
      -
      -
      - 0.5
@@ -250,21 +249,21 @@ it is called nominal.
      - cell 2.8 V, 70 C, 3 seeds
      -
      -
-     - 0.0694 to 0.0710
+     - 0.0679 to 0.0691
      - 1 (stretch 0.1)
      - sleep
    * - Current reference start-up (us)
      - to 2%, every node discharged, 3 seeds
-     - 6.8 to 7.2
-     - 12.6 to 13.0
-     - 6.4 to 6.9
+     - 6.8 to 7.7
+     - 14.4 to 15.5
+     - 6.5 to 7.4
      - 60
      - startup
    * - Bandgap start-up (us)
      - to 1 mV, every node discharged, 3 seeds
-     - 28.1 to 30.1
-     - 43.1 to 44.9
-     - 30.0 to 32.6
+     - 29.5 to 31.4
+     - 45.1 to 46.8
+     - 28.6 to 33.1
      - 60
      - startup
    * - vref, nominal (V)
@@ -291,7 +290,7 @@ it is called nominal.
    * - Bandgap loop phase margin (deg)
      - loop opened at ng_amp
      - 57.5
-     - 52.3
+     - 52.4
      - 65.7
      - 45 min
      - stab
@@ -304,16 +303,16 @@ it is called nominal.
      - ramp
    * - cap's fall to latch_h's fall (ns)
      - smallest of the ramp's six samples
-     - 513.9
-     - 515.7
-     - 514.1
+     - 514.3
+     - 516.1
+     - 514.5
      - above 0
      - ramp
    * - Cell current with vdd absent (nA)
      - cell up 40 us before vdd, no strobe
-     - 0.0016
-     - 0.0013
-     - 0.070
+     - 0.0051
+     - 0.0015
+     - 0.077
      - 1
      - vbat_first
    * - Falling trip, core alone (V)
@@ -398,7 +397,7 @@ each.
 
 The hysteresis follows the code: on the core alone it is about 63 mV at s = -16, 74 mV at
 s = 0 and 90 mV at s = +15, since tap B lies a fixed 7 units below tap A (the whole circuit's
-at s = 0 is 77 to 80 mV, trip bench).
+at s = 0 is 77.6 to 80.9 mV, trip bench).
 
 Trim procedure at test, 27 C, as the trim bench runs it:
 
@@ -415,7 +414,7 @@ Trim procedure at test, 27 C, as the trim bench runs it:
 4. Program the confirmed s. In the trim bench's runs below, its falling trip lay within
    3.75 mV of 1.600 V at 27 C.
 
-Trimmed accuracy, from the trim bench on the whole circuit with the core extracted, outside CI
+Trimmed accuracy, from the trim bench on the whole circuit with its drawn blocks extracted, outside CI
 (doc/notes/trim-seeds.md, doc/notes/crossings.md):
 
 .. list-table::
@@ -438,6 +437,10 @@ Trimmed accuracy, from the trim bench on the whole circuit with the core extract
    * - ``make crossings`` at e886dad: twelve crossings, no mismatch
      - 1.59993 to 1.60367
      - -0.07 to +3.67
+     - both met at every crossing
+   * - ``make crossings`` at fbc9006, comparator and ibias drawn: twelve crossings, no mismatch
+     - 1.59980 to 1.60361
+     - -0.20 to +3.61
      - both met at every crossing
 
 The 30 seeds took codes from s = -5 to +5. At 70 C the trimmed trip lies 3.4 to 3.7 mV above
@@ -477,46 +480,49 @@ decision with the cell 10 mV from the trip follows from that sigma through kA.
      - Noise at the cell (mV rms)
      - Wrong decision at 10 mV
    * - tt nominal
-     - 1.60042
-     - 1.59750
-     - 2.91
-     - 0.49988
-     - 0.31240
-     - 0.09
-     - 1.22
-     - 1e-16
+     - 1.59899
+     - 1.59745
+     - 1.54
+     - 0.49998
+     - 0.31239
+     - -0.47
+     - 1.18
+     - 1e-17
    * - tt seeds 1, 2, 3
-     - 1.59589, 1.60844, 1.57356
-     - 1.59189, 1.60754, 1.57075
-     - 4.00, 0.90, 2.81
-     - 0.49886, 0.50288, 0.49097
-     - 0.31218, 0.31264, 0.31262
-     - -0.66, -0.02, 0.95
-     - 1.27, 1.21, 1.25
-     - 2e-15, 5e-17, 6e-16
+     - 1.63066, 1.61867, 1.61750
+     - 1.62719, 1.61729, 1.61618
+     - 3.47, 1.38, 1.32
+     - 0.50783, 0.50619, 0.50593
+     - 0.31213, 0.31261, 0.31245
+     - 1.15, -0.18, -0.54
+     - 1.15, 1.17, 1.25
+     - 2e-18, 5e-18, 6e-16
    * - slow_cold seeds 1, 2, 3
-     - 1.60031, 1.61217, 1.57820
-     - 1.59620, 1.61017, 1.57534
-     - 4.11, 2.00, 2.86
-     - 0.50019, 0.50403, 0.49241
-     - 0.31216, 0.31265, 0.31262
-     - -0.63, 0.01, 0.97
-     - 1.44, 1.34, 1.40
-     - 2e-12, 5e-14, 5e-13
+     - 1.63300, 1.62217, 1.61865
+     - 1.62901, 1.61936, 1.61598
+     - 3.99, 2.81, 2.67
+     - 0.50842, 0.50716, 0.50615
+     - 0.31215, 0.31262, 0.31243
+     - 1.31, -0.04, -0.43
+     - 1.27, 1.29, 1.42
+     - 2e-15, 6e-15, 8e-13
    * - fast_hot seeds 1, 2, 3
-     - 1.59485, 1.61014, 1.57256
-     - 1.59397, 1.60939, 1.57188
-     - 0.88, 0.75, 0.68
-     - 0.49923, 0.50344, 0.49101
-     - 0.31217, 0.31263, 0.31261
-     - -1.36, -0.06, 0.58
-     - 1.06, 1.03, 1.06
-     - 3e-21, 2e-22, 1e-21
+     - 1.63556, 1.62167, 1.62479
+     - 1.63348, 1.62065, 1.62379
+     - 2.08, 1.02, 1.00
+     - 0.50947, 0.50723, 0.50818
+     - 0.31213, 0.31260, 0.31244
+     - 1.03, -0.29, -0.52
+     - 1.00, 1.00, 1.05
+     - 6e-24, 1e-23, 8e-22
 
 The limit on the error is 10 mV (row model_trip, met at every corner with its three seeds). The
-model lies 0.7 to 4.1 mV above the transistors in every run, because the preamplifier lags the
+model lies 1.0 to 4.0 mV above the transistors in every run, because the preamplifier lags the
 window's 1 mV steps while vref sags with the falling cell. The comparator's systematic offset at
-tt without mismatch is held within 1.7 mV (row model_offset_tt).
+tt without mismatch is held within 1.7 mV (row model_offset_tt). With the comparator drawn the
+offset found in place reads -0.47 mV at tt nominal against +0.09 mV with it as a schematic, while
+the transistors' trips did not move and the comparator alone reads 0.00 mV; the likeliest cause
+is vref's kick at the latch edge, where the search reads its input (doc/notes/model-offset-drawn-comparator.md).
 
 .. figure:: model.png
 
@@ -639,14 +645,65 @@ of M4's sixteen units, and the mirror row is dummy, PH, P0, PG, PS, dummy, with 
    * - ibias
      - kosdip_ibias
      - 5,179
-     - 22
+     - 34
      - ibias_start, ibias_current
 
 Every drawn block passes the kit's KLayout DRC deck and matches its schematic in LVS (netgen)
 in CI. The areas are signoff's figures (``CELL.area_um2``) and include each block's substrate
 ring.
 
-@BLOCK_ROWS@
+The comparator and the current reference have rows of their own on signoff's extraction, with
+no mismatch, in CI's run above. The comparator bench takes pbias from 200 nA into a unit PMOS
+diode, holds inn at 0.50 V and ramps inp from 4 mV below it to 4 mV above and back, 0.1 mV a
+decision, with latch_h high for 1.5 us every 2 us as in hold mode; the offset is the mean of the
+two toggles. The ibias bench starts the reference from every node discharged, its rail rising in
+0.2 us as vswitch gives it, with the three pbias units of the bandgap and the comparator as the
+load; its start-up is timed from on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Comparator clocked offset (mV)
+     - 0.00
+     - 0.00
+     - 0.00
+     - +-1.7
+   * - Comparator decision time, worst of 160 (ns)
+     - 42.3
+     - 57.8
+     - 55.3
+     - 200
+   * - Comparator current from vbat_sw (uA)
+     - 0.54
+     - 0.45
+     - 0.75
+     -
+   * - Current reference start-up to 2% (us)
+     - 4.8
+     - 8.7
+     - 4.5
+     - 15
+   * - Reference's own current (uA)
+     - 0.493
+     - 0.410
+     - 0.597
+     - 0.6
+   * - Unit current delivered (nA)
+     - 196.2
+     - 163.2
+     - 238.1
+     -
+
+The comparator's current includes its two pbias units (twice the bench's 200 nA, more at the
+cell's 2.8 V at fast_hot) and the latch's charge; it is printed, not judged. On a rail that
+rises in 1 us instead of 0.2 us the reference's start-up lets go before the loop holds, and at
+slow_cold it then takes 33 us on the schematic (doc/notes/ibias-startup-rail.md).
 
 Records outside CI
 ------------------
@@ -666,8 +723,9 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
    * - ``make crossings``
      - eight crossings of the specification's ranges for the blocks' benches, and twelve for
        the trip, decide, model and trim benches, at e886dad; every figure within its row, the
-       stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0); the
-       trip and decide benches again at 20d7309, every figure within its row
+       stability bench at ss_bcs once its nodesets held the shifters' states (702b9b0); every
+       crossing again at fbc9006 with the comparator and ibias drawn, every figure within its
+       row (one model run recovered from the npn stop)
      - extracted circuit
    * - ``make sleep-sweep``
      - sleep current at fast_hot over 0 to 70 C and 1.45 to 2.8 V, 70 pA at worst
@@ -683,8 +741,8 @@ These runs are make targets outside CI. Each is recorded in a note in ``doc/note
        runs (5975260)
      - extracted circuit
    * - ``make trip-seeds``
-     - the untrimmed falling trip over 30 seeds at tt, 1.5649 to 1.6325 V, sigma 17.7 mV, every
-       seed through without a rerun (20d7309)
+     - the untrimmed falling trip over 30 seeds at tt, 1.5548 to 1.6354 V, sigma 22.0 mV, every
+       seed through without a rerun (fbc9006, comparator and ibias drawn; new draws)
      - extracted circuit
    * - ``make trim-check``
      - trim_trip and trim_trip_half at three corners, three seeds each (last run at 643a509;
@@ -700,18 +758,19 @@ Open items
 
 Nothing of the specification is open. ``signoff/pending`` holds the trim bench's two rows
 (trim_trip and trim_trip_half, run outside CI by ``make trim-check`` and ``make trim-seeds``
-because CI's budget has no room for them) and the design review's open findings DR-19, DR-20,
-DR-25 and DR-26. Five planted faults are caught in the CI run above: a start-up sensor sized at
-l 2u (startup_iref_slow, 108 us against 60 us), one preamplifier input device sized 18 um wide
-(model_offset_tt, 4.99 mV against 1.7 mV), cap moved to the rising clock edge (logic_bench, 137
-failures), the divider's tap switches drawn crossed (LVS of the divider) and the gates of trim
-bits 1 and 2 swapped (trim_step_tt, a step of -1.56%).
+because CI's budget has no room for them) and the design review's open findings DR-19, DR-20
+and DR-26. Six planted faults are caught in the CI run above: a start-up sensor sized at l 2u
+(startup_iref_slow, 119.2 us against 60 us) and one preamplifier input device sized 18 um wide
+(model_offset_tt, 4.86 mV against 1.7 mV), each drawn again from the patched schematic and
+extracted in the planted copy; cap moved to the rising clock edge (logic_bench, 137 failures);
+the divider's tap switches drawn crossed (LVS of the divider); one comparator input unit's
+source drawn on an (LVS of the comparator); and the gates of trim bits 1 and 2 swapped
+(trim_step_tt, a step of -1.56%).
 
-CI's run above took 17 min 32 s and 116.1 CPU-minutes of its 180, alone on the 8 cores. The trip
-and decide benches find each trip in a hold period of its own, the cell taken near the trip
-during the settle count, and the core benches factor on KLU (doc/notes/trip-hold-periods.md,
-doc/notes/sim-klu-core.md); the trips lie within 0.4 mV of CI's run of e9483e4 on the same dies,
-which took 149.0 CPU-minutes. CI's own machine read e340640 at 220.3, 1.48 times this machine, and
+CI's run above took 20 min 14 s and 124.9 CPU-minutes of its 180, alone on the 8 cores, against
+121.8 for a5fd3ca with the comparator and ibias as schematics. The trip and decide benches find
+each trip in a hold period of its own, the cell taken near the trip during the settle count, and
+the core benches factor on KLU (doc/notes/trip-hold-periods.md, doc/notes/sim-klu-core.md). CI's own machine read e340640 at 220.3, 1.48 times this machine, and
 with the trim bench inside, the run of 702b9b0 took 227.5 here (doc/notes/ci-cost.md). No run of
 CI stopped at the npn13G2 units; a hold-mode run that stops is run again from t = 0 at reltol
 5e-5 and says so (DR-22, doc/notes/sim-npn-rerun.md).

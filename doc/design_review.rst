@@ -49,7 +49,7 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
        on until a copy of the core current is sensed.
      - Rows startup_iref, startup_vref, startup_vref_still and startup_iref_still with 3 seeds
        at every corner in CI. The fault startup_sensor fails startup_iref_slow (slow_cold, one
-       run), where it gives 105 us against 60 us. ready_h and the
+       run), where it gives 119 us against 60 us with ibias drawn. ready_h and the
        fail-safe flag are beyond the specification (architecture, stage 4).
    * - DR-5
      - Three level shifters sized for 1.08 V leaked 0.6 to 3 nA at 2.8 V, ff, 70 C, and the
@@ -228,9 +228,10 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Every saving and cost is measured: xtrtol was compared again bench by bench and taken
        where the figures held (doc/notes/sim-xtrtol.md), and CI's cost is recorded bench by
        bench (doc/notes/ci-cost.md).
-     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0, 7491e23, e9483e4 and
-       20d7309, and the total that .ci/run prints (116.1 CPU-minutes at 20d7309; 220.3 for
-       e340640 on CI's own machine, against 149.0 here for the same benches at e9483e4).
+     - doc/notes/ci-cost.md, bench by bench for CI's runs of 702b9b0, 7491e23, e9483e4,
+       20d7309 and 5de2377 (the comparator and ibias drawn), and the total that .ci/run prints
+       (124.9 CPU-minutes at 5de2377; 220.3 for e340640 on CI's own machine, against 149.0
+       here for the same benches at e9483e4).
    * - DR-25
      - A schematic fault stops reaching the simulation once its block is drawn.
      - High

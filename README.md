@@ -106,60 +106,67 @@ inside a drawn block.
 
 ## Results
 
-The table is CI's `signoff run` of `signoff/kosdip.toml` and `signoff/kosdip_core.toml` on a
-clean clone of commit 20d7309 (`.ci/run`: both configurations SIGNOFF PASS; 17 min 32 s wall
-and 116.1 CPU-minutes of its 180 on 8 cores, alone on the machine; doc/notes/ci-cost.md). In the
-whole-circuit benches the bandgap and the divider are the extracted layout (capacitance only,
-rhigh units joined by `layout/reduce.py`) and the other blocks are schematics with estimated
-wire loads, with the trim pins low (the untrimmed code). The model's figures are computed from
-inputs measured on that circuit. The corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold
-(ss, 0 C, vdd 1.08 V, cell 1.45 V, passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V,
-passives bcs). A row with seeds runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and
-model benches set the cell themselves. The datasheet (`doc/datasheet.rst`) gives the same
-figures with their plots. The trip and decide benches find each trip in a hold period of its
-own, the cell taken near the trip during the settle count (doc/notes/trip-hold-periods.md); on
-the same dies their trips lie within 0.4 mV of CI's run of e9483e4. CI's own machine read
-e340640, one commit before these benches, at 220.3 CPU-minutes, 1.48 times this machine.
+The table is CI's `signoff run` of every configuration in `signoff/` on a clean clone of commit
+5de2377 (`.ci/run`: all four SIGNOFF PASS; 20 min 14 s wall and 124.9 CPU-minutes of its 180 on
+8 cores, alone on the machine; doc/notes/ci-cost.md). In the whole-circuit benches the bandgap,
+the divider, the comparator and the current reference are the extracted layout (capacitance
+only, reduced by `layout/reduce.py`) and the level shifters, vswitch and the trim inverter are
+schematics, with estimated wire loads on the nets between blocks and the trim pins low (the
+untrimmed code). The model's figures are computed from inputs measured on that circuit. The
+corners are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss, 0 C, vdd 1.08 V, cell 1.45 V,
+passives wcs) and fast_hot (ff, 70 C, vdd 1.32 V, cell 2.8 V, passives bcs). A row with seeds
+runs fixed-seed mismatch. The trip, decide, ramp, vbat_first and model benches set the cell
+themselves. The datasheet (`doc/datasheet.rst`) gives the same figures with their plots. The
+trip and decide benches find each trip in a hold period of its own, the cell taken near the trip
+during the settle count (doc/notes/trip-hold-periods.md). With the comparator and ibias drawn the
+seeds draw other values than before, so the mismatch rows are new draws and not compared die by
+die. CI's own machine read e340640 at 220.3 CPU-minutes, 1.48 times this machine.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5720 to 1.6176 | 1.5763 to 1.6200 | 1.5726 to 1.6219 | trip |
+| trip_fall, 5 seeds | 1.5 to 1.7 V | 1.5817 to 1.6290 | 1.5873 to 1.6301 | 1.5807 to 1.6349 | trip |
 | trip_fall_50mv (stretch), 5 seeds | 1.55 to 1.65 V | met | met | met | trip |
-| hysteresis, 5 seeds | 40 to 120 mV | 77.5 to 79.3 | 77.8 to 79.8 | 76.9 to 79.0 | trip |
+| hysteresis, 5 seeds | 40 to 120 mV | 77.8 to 79.9 | 78.5 to 80.9 | 77.6 to 80.2 | trip |
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
-| charge, 3 seeds | 0.5 nC | 0.228 | | | charge |
-| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0710 | sleep |
-| model_trip, 3 seeds: model less transistors | 10 mV | 4.00 | 4.11 | 0.88 | model |
+| charge, 3 seeds | 0.5 nC | 0.237 | | | charge |
+| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0691 | sleep |
+| model_trip, 3 seeds: model less transistors | 10 mV | 3.47 | 3.99 | 2.08 | model |
 | function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
-| startup_iref, 3 seeds | 60 us | 7.2 | 13.0 | 6.9 | startup |
-| startup_vref, 3 seeds | 60 us | 30.1 | 44.9 | 32.6 | startup |
-| startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0 | 0.01 uV, 0 | startup |
+| startup_iref, 3 seeds | 60 us | 7.7 | 15.5 | 7.4 | startup |
+| startup_vref, 3 seeds | 60 us | 31.4 | 46.8 | 33.1 | startup |
+| startup_vref_still, startup_iref_still, 3 seeds | 0.1 mV, 0.2% | 0 | 0, 0.00005% | 0 | startup |
 | npn_vce | 1.5 V | 0.656 | 0.666 | 0.585 | startup |
-| stability: phase margin | 45 deg | 57.5 | 52.3 | 65.7 | stab |
+| stability: phase margin | 45 deg | 57.5 | 52.4 | 65.7 | stab |
 | logic_bench: failures | 0 | 0 | | | logic (Icarus) |
 | logic_reset: unknown outputs | 0 | 0 | | | reset (Icarus) |
 | flow_slack_slow, flow_slack_fast | 0 ns | 0.375 (slow corner), 0.098 (fast corner) | | | flow |
 | flow_violations | 0 | 0 | | | flow |
-| model_offset_tt: clocked offset without mismatch | +-1.7 mV | 0.092 | | | model |
-| dr1_cap_inside_latch | > 0 ns | 513.9 | 515.7 | 514.1 | ramp |
+| model_offset_tt: clocked offset without mismatch | +-1.7 mV | -0.472 | | | model |
+| dr1_cap_inside_latch | > 0 ns | 514.3 | 516.1 | 514.5 | ramp |
 | dr2_first_hold_decision, 5 seeds | 64 us | 67.49 | 67.49 | 67.49 | trip |
-| startup_iref_slow | 60 us | | 13.1 | | startup |
+| startup_iref_slow | 60 us | | 15.9 | | startup |
 | dr10_no_sample: on_h pulses, cell before vdd | 0 | 0 | 0 | 0 | vbat_first |
-| dr10_flag_low | 0.3 V | 0.02 mV | 0.07 mV | 0.01 mV | vbat_first |
-| dr10_novdd_current, dr10_sleep | 1 nA | 0.0016 | 0.0013 | 0.070 | vbat_first |
+| dr10_flag_low | 0.3 V | 0.01 mV | 0.08 mV | 0.01 mV | vbat_first |
+| dr10_novdd_current, dr10_sleep | 1 nA | 0.0051 | 0.0015 | 0.077 | vbat_first |
 | core_trip (kosdip_core, signoff's extraction), 5 seeds | 1.5 to 1.7 V | 1.5695 to 1.6214 over the three corners | | | core |
 | trim_step (kosdip_core), 3 seeds, every code | 0.25 to 0.6% | 0.380 to 0.560 | 0.377 to 0.564 | 0.379 to 0.563 | trim_dc |
 | trim_step_tt (kosdip_core), no mismatch, every code | 0.25 to 0.6% | 0.385 to 0.538 | | | trim_dc |
 | trim_range_low, trim_range_high (kosdip_core), 3 seeds | 6% min | 6.42, 7.32 | 6.42, 7.32 | 6.42, 7.32 | trim_dc |
 | trim_hysteresis (kosdip_core), 3 seeds, every code | 40 to 120 mV | 62.6 to 89.7 | 62.7 to 89.7 | 62.7 to 90.1 | trim_dc |
 | trim_switch_ron (kosdip_core), 3 seeds | 5% of a unit | 1.39 | 1.61 | 1.70 | trim_dc |
+| comparator_offset (kosdip_comparator), no mismatch | +-1.7 mV | 0.00 | 0.00 | 0.00 | comparator |
+| comparator_decide (kosdip_comparator) | 200 ns | 42.3 | 57.8 | 55.3 | comparator |
+| ibias_start (kosdip_ibias) | 15 us | 4.8 | 8.7 | 4.5 | ibias |
+| ibias_current (kosdip_ibias) | 0.6 uA | 0.493 | 0.410 | 0.597 | ibias |
 
-The worst of each row is shown, or the range where the row has seeds. Both drawn cells pass DRC
-and LVS, and the five planted faults are caught: an ibias start-up sensor sized at l 2u
-(startup_iref_slow), a preamplifier input device sized 18 um wide (model_offset_tt), cap moved to
-the rising clock edge (logic_bench), the divider's tap switches drawn crossed (LVS) and two trim
-bits' gates swapped (trim_step_tt).
+The worst of each row is shown, or the range where the row has seeds. Every drawn block passes
+DRC and LVS, and the six planted faults are caught: an ibias start-up sensor sized at l 2u
+(startup_iref_slow, 119.2 us), a preamplifier input device sized 18 um wide (model_offset_tt,
+4.86 mV), both drawn again from the patched schematic and extracted in the planted copy, cap
+moved to the rising clock edge (logic_bench), the divider's tap switches drawn crossed (LVS),
+one comparator input unit's source drawn on an (LVS) and two trim bits' gates swapped
+(trim_step_tt).
 
 The trim bench (outside CI; its rows stand in `signoff/pending`, since with its nine runs CI's
 run of 702b9b0 took 227.5 CPU-minutes against 180, and at the pace of CI's own machine they would
@@ -177,8 +184,9 @@ samples and the wrong-decision curve (`make model-records`), the model bench's m
 beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
 trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`). `make crossings` also
 runs the trip, decide, model and trim benches at twelve crossings of skewed MOS, passives and
-supplies, where every figure met its row at e886dad, and the trip and decide benches again at
-20d7309 (doc/notes/crossings.md).
+supplies. With the comparator and ibias drawn, at fbc9006, every crossing gave its figures and
+met every row (one model run recovered from the npn stop), and the 30 trip seeds gave 1.5548 to
+1.6354 V, sigma 22.0 mV, on new draws (doc/notes/crossings.md, doc/notes/trip-seeds.md).
 
 ## Use
 

@@ -211,10 +211,40 @@ no reduction beyond reduce.py's was needed.
 The trip run's time points (22,212, 22,185 and 22,271) and iterations moved by under 1%. CI's
 own figure for these commits is in the run below.
 
+## CI's run of 5de2377, the comparator and ibias drawn
+
+20 min 14 s and 124.9 CPU-minutes, alone on the machine, all four configurations SIGNOFF PASS:
+the comparator and ibias drawn and extracted in every whole-circuit bench, their own
+configurations, and the two schematic faults rebuilding their block (`make reduced` in the
+planted copy). Minutes a bench are the wall time of its run folders (each run one thread),
+against CI's run of 20d7309.
+
+| bench | runs | CPU-minutes | 20d7309 |
+|---|---|---|---|
+| trip | 15 | 37.9 | 38.4 |
+| decide | 9 | 29.3 | 29.6 |
+| model | 10 | 14.0 | 11.6 |
+| startup | 12 | 9.7 | 8.0 |
+| ramp | 3 | 5.8 | 5.3 |
+| sleep, vbat_first, charge, stab | 12 | 10.6 | 10.0 |
+| flow, logic, reset | 3 | 1.6 | 1.4 |
+| kosdip's faults (model, startup, logic), each rebuilding its block | 3 | 3.2 | 1.9 |
+| kosdip_core: core, trim_dc | 25 | 9.8 | 8.5 |
+| kosdip_core's faults | 2 | 0.9 | 0.7 |
+| kosdip_comparator: comparator and its layout fault | 4 | 1.4 | |
+| kosdip_ibias: ibias | 3 | 0.1 | |
+
+The whole-circuit benches came to 107.3 CPU-minutes against 102.9, within the spread of this
+machine from run to run (90.9 to 121.8 for the same work, above); no trip or decide run stopped
+at the npn13G2 units. At the pace of e340640's run on CI's own machine (1.48 times this one),
+124.9 would read about 185, over the 180 budget; CI's own run of a5fd3ca, 121.8 here, passed
+there in 19 min 44 s. The trim bench stays outside CI for the reason below.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of
-20d7309 they would come to about 151 measured here, inside the 165 target. But CI's own machine
+20d7309 they would come to about 151 measured here, inside the 165 target, and to about 160 with
+the 124.9 of 5de2377. But CI's own machine
 read e340640 at 220.3 CPU-minutes, 1.48 times what this machine read for the same benches at
 e9483e4, and at that pace 151 would come to about 223, over the 180 budget, while 116.1 comes to
 about 172. The bench and its rows therefore stay outside CI, as make targets (`make
