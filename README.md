@@ -184,8 +184,8 @@ samples and the wrong-decision curve (`make model-records`), the model bench's m
 beside the trip bench's (`make model-draws`), the untrimmed trip over 30 seeds (`make
 trip-seeds`) and the trimmed one (`make trim-check`, `make trim-seeds`). `make crossings` also
 runs the trip, decide, model and trim benches at twelve crossings of skewed MOS, passives and
-supplies. With the comparator and ibias drawn, at fbc9006, every crossing gave its figures and
-met every row (one model run recovered from the npn stop), and the 30 trip seeds gave 1.5548 to
+supplies. With the comparator and ibias drawn, at fbc9006, every crossing gave its figures, each
+within its row's limit (one model run recovered from the npn stop), and the 30 trip seeds gave 1.5548 to
 1.6354 V, sigma 22.0 mV, on new draws (doc/notes/crossings.md, doc/notes/trip-seeds.md).
 
 ## Use

@@ -83,7 +83,10 @@ strobe, about 2.5 us before on. The drawn reference's own start-up is in ibias-s
 sleep at ff_wcs gave 0.069 nA; vbat_first at ff_hot_low, tt_high_lowvdd and tt_low_highvdd no
 on_h pulse, the flag at most 65 uV, at most 0.038 nA once vdd is up and 0.047 nA before it.
 
-Every one of the 48 hold-mode runs gave its figures and met every row it serves. The model run
+Every one of the 48 hold-mode runs gave its figures, each within the limits of the rows it
+serves (the sweep runs without seeds, so signoff itself judges only model_offset_tt there; the
+others were read against their limits: trips, hysteresis, wrong flags, strobe to flag, model
+less transistors, first hold decision 67.487 to 67.489 us, trimmed trip). The model run
 at ss_bcs_high stopped at 117.532 us at the Q2 unit x264 and was run again from t = 0 at reltol
 5e-5 (reruns = 1); no other run stopped.
 
