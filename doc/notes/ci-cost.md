@@ -240,6 +240,10 @@ at the npn13G2 units. At the pace of e340640's run on CI's own machine (1.48 tim
 124.9 would read about 185, over the 180 budget; CI's own run of a5fd3ca, 121.8 here, passed
 there in 19 min 44 s. The trim bench stays outside CI for the reason below.
 
+CI's run of 1b4674c, whose changes from 5de2377 are docs and signoff/pending only, took 23 min 0
+s and 144.4 CPU-minutes, all four SIGNOFF PASS with every item's text equal to 5de2377's: the
+same simulations read 16% slower, which puts the margin to 180 at this machine's own spread.
+
 ## The trim bench against the budget
 
 The trim bench's nine runs took 34.7 CPU-minutes in the run of 702b9b0. Added to the 116.1 of
