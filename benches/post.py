@@ -289,8 +289,9 @@ def vbat_first(d):
 def comparator(d):
     """The comparator alone on an input ramped up and back down through its threshold: each
     decision read 300 ns after latch_h rises. The offset is the mean of the two toggles, so
-    the preamplifier's lag, equal and opposite on the two ramps, drops out."""
-    cols = ["v(inp)", "v(inn)", "v(latch_h)", "v(outp)", "v(outn)", "i(vsw)"]
+    the preamplifier's lag, equal and opposite on the two ramps, drops out. Inputs are read at
+    the sources, ahead of their resistances, as the cell and vref stand in the whole circuit."""
+    cols = ["v(inp_s)", "v(inn_s)", "v(latch_h)", "v(outp)", "v(outn)", "i(vsw)"]
     tab = _tab(d, "comparator.dat", cols)
     t = tab["time"]
     rail = max(tab["v(latch_h)"])
@@ -303,7 +304,7 @@ def comparator(d):
         outn = m.value_at(t, tab["v(outn)"], edge + 0.3e-6)
         if abs(outp - outn) < 0.5 * rail:
             raise m.MeasureError(f"decision at {edge*1e6:.2f} us undecided")
-        inputs.append(m.value_at(t, tab["v(inp)"], edge) - m.value_at(t, tab["v(inn)"], edge))
+        inputs.append(m.value_at(t, tab["v(inp_s)"], edge) - m.value_at(t, tab["v(inn_s)"], edge))
         flags.append(int(outp > outn))
         split = [x for x in m.crossings(t, [a - b for a, b in zip(tab["v(outp)"], tab["v(outn)"])],
                                         0.5 * rail if outp > outn else -0.5 * rail,

@@ -156,7 +156,7 @@ die. CI's own machine read e340640 at 220.3 CPU-minutes, 1.48 times this machine
 | trim_hysteresis (kosdip_core), 3 seeds, every code | 40 to 120 mV | 62.6 to 89.7 | 62.7 to 89.7 | 62.7 to 90.1 | trim_dc |
 | trim_switch_ron (kosdip_core), 3 seeds | 5% of a unit | 1.39 | 1.61 | 1.70 | trim_dc |
 | comparator_offset (kosdip_comparator), no mismatch | +-1.7 mV | 0.00 | 0.00 | 0.00 | comparator |
-| comparator_decide (kosdip_comparator) | 200 ns | 42.3 | 57.8 | 55.3 | comparator |
+| comparator_decide (kosdip_comparator) | 200 ns | 41.9 | 55.4 | 55.3 | comparator |
 | ibias_start (kosdip_ibias) | 15 us | 4.8 | 8.7 | 4.5 | ibias |
 | ibias_current (kosdip_ibias) | 0.6 uA | 0.493 | 0.410 | 0.597 | ibias |
 
