@@ -657,8 +657,9 @@ no mismatch, in CI's run above. The comparator bench takes pbias from 200 nA int
 diode, holds inn at 0.50 V and ramps inp from 4 mV below it to 4 mV above and back, 0.1 mV a
 decision, with latch_h high for 1.5 us every 2 us as in hold mode. Each input is driven through
 its source's resistance in the whole circuit (720 kohm for tap A, 1.9 Mohm for vref) and read
-ahead of it; the offset is the mean of the two toggles. Read at the comparator's pins instead,
-the same runs give -0.65 to -0.93 mV, the kickback's mean drop across the two resistances. The ibias bench starts the reference from every node discharged, its rail rising in
+ahead of it; the offset is the mean of the two toggles. Read at the comparator's pins instead (a
+variant of the bench, not kept), the offset was -0.65 to -0.93 mV, the kickback's mean drop
+across the two resistances. The ibias bench starts the reference from every node discharged, its rail rising in
 0.2 us as vswitch gives it, with the three pbias units of the bandgap and the comparator as the
 load; its start-up is timed from on.
 

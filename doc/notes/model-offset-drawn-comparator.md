@@ -18,8 +18,9 @@
 - Later run: the comparator bench with each input behind its source's resistance in the whole
   circuit (720 kohm for tap A, 1.9 Mohm for vref; `signoff sim signoff/kosdip_comparator.toml
   comparator --corner tt,slow_cold,fast_hot` at the commit that brings this paragraph) reads
-  0.00 mV at the sources and -0.65 to -0.93 mV at the comparator's pins, where the kickback's
-  mean current drops across the two resistances. The model's search reads its input at the
+  0.00 mV at the sources; the same deck with its inputs read at the comparator's pins (a
+  variant run before that commit, not kept) gave -0.65 to -0.93 mV, where the kickback's mean
+  current drops across the two resistances. The model's search reads its input at the
   pins, so this drop is likely much of what it reports; not shown in the whole circuit.
 - Change: none. model_offset_tt (1.7 mV) and model_trip hold, and the comparator's own row
   judges its threshold on a quiet input.
