@@ -142,6 +142,9 @@ Operating conditions
      - 256
      - cycles
 
+The charge per sample is specified at a settle count of 64. A longer count keeps the front end
+on for longer and draws more charge.
+
 The three corners of every table below are tt (27 C, vdd 1.2 V, cell 2.2 V), slow_cold (ss,
 0 C, vdd 1.08 V, cell 1.45 V, resistors, capacitors and bipolars wcs) and fast_hot (ff, 70 C,
 vdd 1.32 V, cell 2.8 V, bcs). Benches that set the cell themselves (trip, decide, ramp,
@@ -239,13 +242,13 @@ it is called nominal.
      - 70
      - decide
    * - Charge per sample (nC)
-     - cell 2.2 V, 3 seeds
+     - cell 2.2 V, settle 64, 3 seeds
      - 0.215 to 0.237
      -
      -
      - 0.5
      - charge
-   * - Sleep current (nA)
+   * - Sleep current from the cell (nA)
      - cell 2.8 V, 70 C, 3 seeds
      -
      -
@@ -322,6 +325,10 @@ it is called nominal.
      -
      - 1.5 to 1.7
      - core
+
+In sleep the vdd pin also draws current, because the flag latch, the level shifters' input
+inverters and the trim inverter stay powered. That current is not in the sleep row and is not
+specified.
 
 .. figure:: trip.png
 

@@ -270,3 +270,9 @@ A finding whose run is not yet in CI is open, and its row stands in ``signoff/pe
      - Row model_trip in CI. ``make model-draws``: vref and tap A of the model bench equal the
        trip bench's to 0.1 uV at the same time point in ten runs, and within 0.12 uV in nine
        runs against the trip bench's two hold periods (doc/notes/model-records.md).
+   * - C3
+     - The sleep and charge rows read wider than they hold.
+     - Low
+     - The sleep row names the cell's current and says vdd's is not specified; the charge row
+       names settle 64.
+     - The datasheet, Electrical characteristics and Operating conditions; README, Results.

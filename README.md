@@ -129,8 +129,8 @@ die. CI's own machine read e340640 at 220.3 CPU-minutes, 1.48 times this machine
 | hysteresis, 5 seeds | 40 to 120 mV | 77.8 to 79.9 | 78.5 to 80.9 | 77.6 to 80.2 | trip |
 | decide, 3 seeds: wrong flags | 0 | 0 | 0 | 0 | decide |
 | decide_time, 3 seeds | 70 us | 67.98 | 67.98 | 67.98 | decide |
-| charge, 3 seeds | 0.5 nC | 0.237 | | | charge |
-| sleep, 3 seeds | 1 nA (stretch 0.1) | | | 0.0691 | sleep |
+| charge, settle 64, 3 seeds | 0.5 nC | 0.237 | | | charge |
+| sleep (cell current), 3 seeds | 1 nA (stretch 0.1) | | | 0.0691 | sleep |
 | model_trip, 3 seeds: model less transistors | 10 mV | 3.47 | 3.99 | 2.08 | model |
 | function_tt, function: toggle errors | 0 | 0 | 0 | 0 | ramp |
 | startup_iref, 3 seeds | 60 us | 7.7 | 15.5 | 7.4 | startup |
